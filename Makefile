@@ -1,0 +1,39 @@
+# AGC macro
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all gmid loop main test pytest signoff pending plots clean
+
+all: gmid
+
+# gm/ID tables from ngspice sweeps
+gmid: build/gmid/tables.txt
+
+build/gmid/tables.txt: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# loop equations: 20 dB step and enable
+loop:
+	$(PYTHON) -m agc.loop
+
+# whole loop at tt: settled amplitude and the 20 dB step, with the settling plot
+main: gmid
+	$(SIGNOFF) sim signoff/agc.toml amplitude step --corner tt --out build/main
+	$(PYTHON) scripts/plots.py step --run build/main --out doc/step_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gmid
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

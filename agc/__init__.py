@@ -1,0 +1,1 @@
+"""AGC macro measurements and loop model"""

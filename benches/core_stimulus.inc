@@ -1,0 +1,33 @@
+* gain core testbench stimulus, core loaded by the buffer
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* reference and bias
+.param iref_bench = 3.73u
+iref 0 iref_src {iref_bench}
+rref iref_src 0 1meg
+vref_probe iref_src iref 0
+xbias vdd 0 en iref nb pb nc pc nr pr eni enb agc_bias
+
+* small-signal input with the Norton shunt to VCM
+iin in_src 0 dc 0 ac 1
+vin_probe in_src in 0
+rin_shunt in_src vcm 100k
+cin_shunt in_src vcm 1p
+
+* control current in place of the integrator, set from the pin current
+ictl 0 ictl dc 4.77u
+
+* core, buffer and the detector that loads IDET
+xcore vdd 0 in vcm ictl icore nb pb nc pc nr pr eni enb agc_core
+xbuffer vdd 0 icore out idet nb pb nc pc nr pr eni enb agc_buffer
+xdetector vdd 0 idet iavg nb pb nc pc nr pr eni enb agc_detector
+
+* integrator input standing in at IAVG
+viavg iavg 0 0.45
+
+* channel filter input
+rload out hold 1k
+cload out 0 2p
+vhold hold 0 {vdd/2}

@@ -1,0 +1,47 @@
+local loop gains of the macro
+.include $ROOT/cells/agc_top.spice
+.include $ROOT/benches/stimulus.inc
+
+ven en 0 {vdd}
+iin in_src 0 dc 0
+vhold hold 0 {vdd/2}
+
+* loop probes: an AC current into a node of each loop, and a capacitor that
+* freezes the loop's amplifier input when it is switched to 1 F
+iprobe_core_vcm 0 vcm dc 0 ac 0
+cfreeze_core_vcm xdut.xcore.rb 0 1e-18
+iprobe_buffer_input 0 xdut.xbuffer.reg0 dc 0 ac 0
+cfreeze_buffer_input xdut.xbuffer.shift0 0 1e-18
+iprobe_buffer_out 0 xdut.xbuffer.reg1 dc 0 ac 0
+cfreeze_buffer_out xdut.xbuffer.shift1 0 1e-18
+iprobe_buffer_servo 0 xdut.xbuffer.sense dc 0 ac 0
+cfreeze_buffer_servo xdut.xbuffer.gate 0 1e-18
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The loop gain is T = Zopen / Zclosed - 1 at the injected node.
+set loops = ( core_vcm buffer_input buffer_out buffer_servo )
+set nodes = ( vcm xdut.xbuffer.reg0 xdut.xbuffer.reg1 xdut.xbuffer.sense )
+let index = 1
+foreach loop $loops
+  set position = "$&index"
+  set node = $nodes[$position]
+  alter @iprobe_{$loop}[acmag] = 1
+  ac dec 40 1k 10g
+  set closed = $curplot
+  alter cfreeze_{$loop} = 1
+  ac dec 40 1k 10g
+  let loop_gain = v({$node}) / {$closed}.v({$node}) - 1
+  let t_re = real(loop_gain)
+  let t_im = imag(loop_gain)
+  wrdata loop_{$loop}.txt t_re t_im
+  alter cfreeze_{$loop} = 1e-18
+  alter @iprobe_{$loop}[acmag] = 0
+  setplot const
+  let index = index + 1
+end
+.endc
+.end

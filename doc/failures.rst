@@ -1,0 +1,125 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed and simulated on
+the schematic, with its cause and its fix.
+
+Devices and mirrors
+-------------------
+
+Wide single fingers carry the wrong current
+   A 24 um single-finger PMOS tail carried 40% less than its width promised,
+   and a 36 um PMOS carried 2.5 uA instead of 14.3 uA. The kit's current per
+   micrometre changes by 10 to 50% with finger width, and PSP is valid only up
+   to 10 um a finger. Every copy is now made of fingers of one width, by m= on
+   the kit's transistor or by ng.
+
+Narrow copies on the IREF line
+   IREF/8 from a 1 um PMOS on PR came out 10% high (narrow-width effect). It
+   is now made through the same NMOS fingers as the detector input.
+
+Uncascoded copies follow their drain voltage
+   The PR line was -9% at ss_cold and +7% at ff_hot, because the NR copy's
+   drain sat at another voltage than its diode. NMOS gm/gds in this kit is 30
+   to 60 even at long channels. The IREF input is now stacked, with a matched
+   cascode on the copy, and long-channel cascodes hold copies at their diode's
+   drain voltage elsewhere.
+
+Short cascodes pass DIBL
+   0.13 um NMOS cascodes gave 2 to 3% diode-to-copy errors in the core, and
+   short cascodes shifted the buffer's servo sense copy. Cascodes are now
+   0.25 to 0.5 um in the core and buffer, and 6 um in the detector's mirrors.
+
+Bias generator
+--------------
+
+No start with EN rising on a live supply
+   Without an injector the beta multiplier stayed off when EN rose with VDD
+   already present (tt and ss_cold), although a supply ramp alone started it.
+   An injector from PB to NB, turned off by a weak pull-up once NB rises, now
+   starts it in both cases.
+
+Sink under PC with no headroom
+   The NMOS sink under PC had no headroom at ss_cold, where PC is about
+   0.29 V. It is now eight units in weak inversion fed from an eight-unit diode.
+
+Gain core
+---------
+
+Squaring cell output followed its drain
+   M3 of the quadratic cell ran 11% high and moved with VDD. A cascode M4 from
+   VTOP now holds M3's drain. A copy of M2 in that place pushed M3 into triode
+   at 3·Io at ff_hot, so M4 is a wide 4u/0.5u device.
+
+Input follower too slow
+   A compensation capacitor on the follower's gate node held the core to
+   8 MHz. It was removed and the two follower poles were balanced by sizing.
+
+Input impedance doubled
+   The follower gate VB was not decoupled, so the input device's gate followed
+   IN and the input impedance reached 1.2 kΩ at 2 MHz. 0.9 pF on VB fixed it.
+
+Extra follower current made an offset
+   A separate sink at IN to speed the follower shifted the X-path bias against
+   the control copies, and the offset reached 12 uA at the top of the window.
+   It was removed, and every bias B now comes from the same PR finger type.
+
+Control copy clipped at the top clamp
+   B - Ic clipped at ICTL = 2.4·Io with B = 2.25·IREF. B is now 2.5·IREF.
+
+Pull-ups raised the leakage
+   PMOS pull-ups on mirror gates raised the power-down current at ff_hot to
+   0.55 uA, because the NMOS side then saw the full supply. They were removed.
+
+Buffer and detector
+-------------------
+
+Input level spread over corners
+   A plain NMOS diode input spread ICORE's level by ±0.1 V over corners, wider
+   than its window. A near-zero-TC reference with a bypassed resistor shift now
+   sets it.
+
+RC filter for DC removal
+   An RC filter on a mirror gate left about 0.3 uA of signal-dependent DC,
+   because the mean of an exponential is not the exponential of the mean. A
+   servo that integrates current replaced it.
+
+Servo fed its own ripple back
+   A servo referenced to a weak diode let 80 mV of 2 MHz ripple into the
+   pair's common mode, which cost 0.7 dB of gain and 2.5% HD2. A mirror-loaded
+   pair, with the ripple returned into the reference node, fixed it.
+
+Detector gain 0.64 to 1.44 over corners
+   The filter's I0 sink came from a narrow NB copy and its source from PB.
+   Every I0 now comes from matched PB copies at equal drain voltages.
+
+Translinear pair at unequal drain voltages
+   The level-shift and follower pair saw VSD 0.6 to 0.9 V apart, which gave a
+   5 to 9% gain error. A follower cascode, driven from an NMOS follower on the
+   shift node, fixed it.
+
+Positive-half mirror in triode
+   On a shared 0.12 V cascode bias the positive-half mirror left saturation
+   above a few microamperes (30% error). It now has a cascode bias of its own.
+
+Integrator
+----------
+
+Soft bottom clamp
+   Near-zero current at the summing node made it high-impedance, and the load
+   copy's drain sensitivity softened the bottom clamp up to about x = 0. A
+   0.5·IREF pedestal, removed downstream, fixed it.
+
+Top clamp fell at ss_cold
+   At ss_cold the top clamp fell to 1.85·Io, because drain-side power-down
+   switches at mid-rail nodes were barely on and the limiter with its cascode
+   did not fit 1.08 V. PMOS source headers and a shorter stack fixed it.
+
+Bench
+-----
+
+Reference current lost in its shunt
+   The bench's 1 MΩ Norton shunt from the IREF pin to ground takes about
+   0.55 uA at the pin's 0.55 V, so 3.18 uA set at the source gave 2.63 uA at
+   the pin, and the law bench's x axis was offset. The bench source is now
+   3.73 uA, and the law benches take Io from the current that reaches the pin.
