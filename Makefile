@@ -5,9 +5,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid loop main test pytest signoff pending plots clean
+.PHONY: all netlists gmid loop main test pytest signoff pending plots clean
 
-all: gmid
+all: gmid netlists
+
+# netlists typed out by scripts, built again for the committed copies to be compared
+netlists: build/cells/agc_core.spice
+
+build/cells/agc_core.spice: cells/agc_core_netlist.py
+	mkdir -p build/cells
+	$(PYTHON) cells/agc_core_netlist.py $@
 
 # gm/ID tables from ngspice sweeps
 gmid: build/gmid/tables.txt
@@ -21,13 +28,14 @@ loop:
 
 # whole loop at tt: settled amplitude and the 20 dB step, with the settling plot
 main: gmid
-	$(SIGNOFF) sim signoff/agc.toml amplitude step --corner tt --out build/main
+	$(SIGNOFF) sim signoff/agc.toml amplitude step law --corner tt --samples 0 --out build/main
+	$(PYTHON) scripts/plots.py law --run build/main --out doc/law_tt.png
 	$(PYTHON) scripts/plots.py step --run build/main --out doc/step_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid
+signoff: gmid netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:

@@ -99,7 +99,7 @@ def step(folder):
         "release_us": 1e6 * measure.settling(centres, amplitudes, STEP_BACK, final_low, 1.0),
         "final_high_db": measure.to_db(final_high, TARGET_PK),
         "final_low_db": measure.to_db(final_low, TARGET_PK),
-        "vcm_swing_mv": 1e3 * float(table["vcm"].max() - table["vcm"].min()),
+        "vcm_swing_mv": 1e3 * float(np.ptp(table["vcm"][table["time"] >= STEP_AT - 2e-6])),
         "iin_error_db": measure.to_db(
             measure.settled_amplitude(before["time"], before["iin"], PERIOD, 4), 1e-6),
     }

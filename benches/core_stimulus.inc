@@ -10,6 +10,10 @@ rref iref_src 0 1meg
 vref_probe iref_src iref 0
 xbias vdd 0 en iref nb pb nc pc nr pr eni enb agc_bias
 
+* Start the operating point near the running bias, because the self-biased
+* generator also has a solution at zero current.
+.nodeset v(nb)=0.4 v(pb)={vdd-0.51} v(nc)=0.7 v(pc)=0.32 v(nr)=0.34 v(pr)={vdd-0.45}
+
 * small-signal input with the Norton shunt to VCM
 iin in_src 0 dc 0 ac 1
 vin_probe in_src in 0

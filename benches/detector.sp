@@ -1,23 +1,13 @@
 agc_detector block testbench
 
-* bias stand-ins, replaced by agc_bias once it lands
-vsup sup 0 {vdd}
-ibn sup nb 5u
-xnb nb nb 0 0 sg13_lv_nmos w=2u l=2u
-ibp pb 0 5u
-xpb pb pb sup sup sg13_lv_pmos w=8u l=2u
-ibnr sup nr 3.18u
-xnr nr nr 0 0 sg13_lv_nmos w=2u l=2u
-ibpr pr 0 3.18u
-xpr pr pr sup sup sg13_lv_pmos w=8u l=2u
-ibnc sup nc 5u
-xnc nc nc ncsource 0 sg13_lv_nmos w=2u l=2u
-xncres ncsource 0 0 rppd w=0.5u l=110u
-ibpc pc 0 5u
-xpc pc pc pcsource sup sg13_lv_pmos w=8u l=2u
-xpcres sup pcsource 0 rppd w=0.5u l=110u
-veni eni 0 {vdd}
-venb enb 0 0
+* bias generator on a supply of its own, reference as in the macro benches
+vbias biassup 0 {vdd}
+ven en 0 {vdd}
+iref 0 iref_src 3.91u
+rref iref_src 0 1meg
+vref_probe iref_src iref 0
+xbias biassup 0 en iref nb pb nc pc nr pr eni enb agc_bias
+.nodeset v(nb)=0.4 v(pb)={vdd-0.51} v(nc)=0.7 v(pc)=0.32 v(nr)=0.34 v(pr)={vdd-0.45}
 
 * detector on its own supply
 vdd vdd 0 {vdd}
@@ -120,18 +110,10 @@ echo "pole_3x_mrads = $&pole_3x_mrads"
 echo "pole_linearity_3x_pct = $&pole_linearity_3x_pct"
 echo "dc_gain_1x = $&dc_gain_1x"
 
-* power-down: bias stand-ins off, enable low
+* power-down: enable low
 alterparam dcstep = 0
 reset
-alter @ibn[dc] = 0
-alter @ibp[dc] = 0
-alter @ibnr[dc] = 0
-alter @ibpr[dc] = 0
-alter @ibnc[dc] = 0
-alter @ibpc[dc] = 0
-alter @veni[dc] = 0
-let vsupply = @vdd[dc]
-alter @venb[dc] = $&vsupply
+alter @ven[dc] = 0
 op
 let idd_pd_ua = -vdd#branch*1e6
 echo "idd_pd_ua = $&idd_pd_ua"

@@ -1,21 +1,16 @@
-local loop gains of the macro
-.include $ROOT/cells/agc_top.spice
-.include $ROOT/benches/stimulus.inc
-
-ven en 0 {vdd}
-iin in_src 0 dc 0
-vhold hold 0 {vdd/2}
+local loop gains of the core and the buffer
+.include $ROOT/benches/core_stimulus.inc
 
 * loop probes: an AC current into a node of each loop, and a capacitor that
 * freezes the loop's amplifier input when it is switched to 1 F
 iprobe_core_vcm 0 vcm dc 0 ac 0
-cfreeze_core_vcm xdut.xcore.rb 0 1e-18
-iprobe_buffer_input 0 xdut.xbuffer.reg0 dc 0 ac 0
-cfreeze_buffer_input xdut.xbuffer.shift0 0 1e-18
-iprobe_buffer_out 0 xdut.xbuffer.reg1 dc 0 ac 0
-cfreeze_buffer_out xdut.xbuffer.shift1 0 1e-18
-iprobe_buffer_servo 0 xdut.xbuffer.sense dc 0 ac 0
-cfreeze_buffer_servo xdut.xbuffer.gate 0 1e-18
+cfreeze_core_vcm xcore.rb 0 1e-18
+iprobe_buffer_input 0 xbuffer.reg0 dc 0 ac 0
+cfreeze_buffer_input xbuffer.shift0 0 1e-18
+iprobe_buffer_out 0 xbuffer.reg1 dc 0 ac 0
+cfreeze_buffer_out xbuffer.shift1 0 1e-18
+iprobe_buffer_servo 0 xbuffer.sense dc 0 ac 0
+cfreeze_buffer_servo xbuffer.gate 0 1e-18
 
 .control
 set num_threads=1
@@ -24,7 +19,7 @@ set wr_vecnames
 
 * The loop gain is T = Zopen / Zclosed - 1 at the injected node.
 set loops = ( core_vcm buffer_input buffer_out buffer_servo )
-set nodes = ( vcm xdut.xbuffer.reg0 xdut.xbuffer.reg1 xdut.xbuffer.sense )
+set nodes = ( vcm xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
 let index = 1
 foreach loop $loops
   set position = "$&index"

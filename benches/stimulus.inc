@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 
 * reference, a Norton source that keeps flowing while EN is low
-.param iref_bench = 3.73u
+.param iref_bench = 3.91u
 iref 0 iref {iref_bench}
 rref iref 0 1meg
 

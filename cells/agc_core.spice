@@ -1,4 +1,5 @@
 * Gain core
+* Typed out by cells/agc_core_netlist.py. Change the script and run it again.
 .include agc_mult.spice
 
 .subckt agc_core VDD VSS IN VCM ICTL ICORE NB PB NC PC NR PR ENI ENB

@@ -57,6 +57,12 @@ xfollowsf vddi shift followgate VSS sg13_lv_nmos w=1u l=0.13u
 xfollowsink followgate line VSS VSS sg13_lv_nmos w=4u l=0.13u
 xstatesrc state PB vddi VDD sg13_lv_pmos w=0.8u l=2u $ I0
 xstatecap state VDD cap_cmim w=44.7u l=44.7u $ 3 pF: 5 Mrad/s at I0 = 0.57 uA, n UT = 38 mV
+* Empty the filter in power-down. Left charged, the state node wakes near ground,
+* IAVG starts at its maximum and I0 alone takes about 3 us to recharge it. The
+* follower cascode is held off meanwhile, because the follower's source is the
+* state node and would otherwise pass the preset current to ground.
+xstatepreset state ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xfollowoff followgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * level-shift sink, a mirror of that copy
 xlinesrc lineref PB vddi VDD sg13_lv_pmos w=0.8u l=2u

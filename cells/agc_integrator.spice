@@ -2,70 +2,97 @@
 
 .subckt agc_integrator VDD VSS IAVG ICTL NB PB NC PC NR PR ENI ENB
 
-* detector input, one eighth to the capacitor
-xinput1 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u $ 0.8 uA/um at IREF, holds IAVG near 0.38 V (tt)
-xinput2 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xinput3 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xinput4 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xinput5 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xinput6 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xinput7 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xinput8 IAVG IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u
-xerrorsink hold IAVG VSS VSS sg13_lv_nmos w=0.5u l=8u $ one finger of eight
+* detector input
+xavgdiode IAVG IAVG VSS VSS sg13_lv_nmos w=1.5u l=8u m=8 $ 32 uA within 0.57 V at ss, -20 C; 0.3 V at IREF (tt)
+xavgcopy avgfoot IAVG VSS VSS sg13_lv_nmos w=1.5u l=8u $ one eighth
+xavgcascode avgturn source avgfoot VSS sg13_lv_nmos w=0.5u l=8u $ VGS near the pair's VSG, so the copy's drain follows hold like xrefsink's
 
-* reference, one eighth to the capacitor
-xreffeed reffeed PR VDD VDD sg13_lv_pmos w=8u l=2u $ PMOS unit carrying IREF
-xreffeedsw reffeed ENI refdiode VSS sg13_lv_nmos w=1u l=0.13u
-xrefdiode1 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u $ same fingers as the detector input
-xrefdiode2 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefdiode3 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefdiode4 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefdiode5 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefdiode6 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefdiode7 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefdiode8 refdiode refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefcopy refcopy refdiode VSS VSS sg13_lv_nmos w=0.5u l=8u
-xrefcopysw refturn ENI refcopy VSS sg13_lv_nmos w=1u l=0.13u
-xrefturn refturn refturn VDD VDD sg13_lv_pmos w=0.5u l=10u $ long pair, output resistance above 50 MOhm
-xerrorsource errorsource refturn VDD VDD sg13_lv_pmos w=0.5u l=10u
-xerrorsourcesw errorsource ENI hold VSS sg13_lv_nmos w=1u l=0.13u
+* IAVG/8 into the capacitor, limited to 0.4 IREF
+* Both limiters carry the same current, so the mirror stays exact below the
+* limit; above it the error saturates at -2.2 IREF/8 and keeps its sign.
+xavglimit avglimited localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ two local fingers
+xavgturn avgturn avgturn avglimited VDD sg13_lv_pmos w=8u l=5u $ low VSG, room for xavgcascode
+xavgsourcelimit avgsourcelimited localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2
+xavgsource hold avgturn avgsourcelimited VDD sg13_lv_pmos w=8u l=5u
 
-* integrating capacitor, floating on the pair's common-mode node
-xcap hold common cap_cmim w=100u l=109u $ 16.4 pF, omega_i = gm/(8 C) = 0.64 Mrad/s at gm = 84 uS
-xpreset hold ENB common VSS sg13_lv_nmos w=1u l=0.13u $ shorts the capacitor, the top clamp on wake-up
+* IREF/8 out of the capacitor
+xreffeed reffeed PR VDD VDD sg13_lv_pmos w=8u l=2u $ PR unit, switch on the drain side keeps its VSG exact
+xreffeedsw refstack ENB reffeed VDD sg13_lv_pmos w=2u l=0.13u
+xrefstack refstack refstack refdiode VSS sg13_lv_nmos w=2u l=8u m=8 $ replica of xlocalcascode, sets its gate
+xrefdiode refdiode refdiode VSS VSS sg13_lv_nmos w=1.5u l=8u m=8 $ same fingers as the detector input
+xrefsink hold refdiode VSS VSS sg13_lv_nmos w=1.5u l=8u
+
+* local PMOS line, 0.2 IREF a finger
+* The gate sits at VDD in power-down, so every local copy wakes up with its
+* feed and none runs ahead of the IREF sinks.
+xlocalhead vddlocal ENB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 $ off device of every local copy
+xlocalfeed localfoot refdiode VSS VSS sg13_lv_nmos w=1.5u l=8u m=8 $ IREF
+xlocalcascode localline refstack localfoot VSS sg13_lv_nmos w=2u l=8u m=8 $ holds the feed at the diode's VDS
+xlocaldiode localline localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5 $ 0.16 uA/um, weak inversion
+xlocaloff localline ENI VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* capacitor and preset
+xcap hold common cap_cmim w=100u l=134u $ 20.1 pF, omega_i = gm/(8 C) = 0.47 Mrad/s at gm = 75 uS (tt), damping 1.4 with the core's law slope of 1.15
+xpreset hold ENB common VSS sg13_lv_nmos w=1u l=0.13u $ zero on the capacitor, the top clamp on wake-up
 xcommonoff common ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* common-mode node and shifted reference
+* common node and shifted reference
+* A follower holds the capacitor's lower plate near 15 kOhm, so error
+* current through the capacitor hardly moves the pair's common mode.
 xcommonhead commonhead ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
-xcommon common common commonhead VDD sg13_lv_pmos w=1u l=3u $ VSG 0.25 V above the pair's, tail headroom
-xshift common reference VSS rppd w=0.5u l=44u $ IREF times 23 kOhm, the preset sits 20 mV past the top clamp
-xreferencesink reference NR VSS VSS sg13_lv_nmos w=2u l=2u $ NMOS unit carrying IREF
+xcommon commonhead NC common VSS sg13_lv_nmos w=1.5u l=2u $ NC less one VGS: 0.34, 0.23, 0.49 V at tt, ss, ff
+xcommonsink common refdiode VSS VSS sg13_lv_nmos w=1.5u l=8u m=8 $ IREF, 0.6 IREF in the follower
+xcommonclamp VSS refdiode common VDD sg13_lv_pmos w=1u l=0.5u $ holds common down until the IREF sinks are up
+xreferencesource reference localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ fixed 0.4 IREF, so hold - reference = Vcap - 65 mV
+xshift reference common VSS rppd w=0.5u l=100u $ 52 kOhm, the preset sits 8 to 19 mV past the top clamp
 
 * transconductor
-xtail tail PB VDD VDD sg13_lv_pmos w=8u l=2u m=3 $ three PMOS units, 3 IB
+xtail tail PB VDD VDD sg13_lv_pmos w=8u l=2u m=2 $ two PB units, 2 IB
 xtailsw source ENB tail VDD sg13_lv_pmos w=4u l=0.13u
-xpairhold mirror hold source VDD sg13_lv_pmos w=10u l=2u m=2 $ gm/ID 11 at 0.38 uA/um, gm = 84 uS (tt)
-xpairref sum reference source VDD sg13_lv_pmos w=10u l=2u m=2
-xload mirror mirror VSS VSS sg13_lv_nmos w=8u l=8u m=2 $ long, low output conductance at node sum
-xloadcopy sum mirror VSS VSS sg13_lv_nmos w=8u l=8u m=2
-xoffsethead offsethead ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-xoffset sum PR offsethead VDD sg13_lv_pmos w=9.6u l=2u $ 1.2 IREF, centres the window on the pair
-xoffsetpedestal sum PR offsethead VDD sg13_lv_pmos w=4u l=2u $ 0.5 IREF pedestal, keeps node sum low-impedance
-xsum sumfoot sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode diode
-xsumtop sum sum sumfoot VSS sg13_lv_nmos w=2u l=2u m=4
+xpairhold sum hold source source sg13_lv_pmos w=10u l=2u $ own n-well, gm/ID 11 at 0.5 uA/um (tt table), 2 x 28 uS
+xpairref mirror reference source source sg13_lv_pmos w=10u l=2u
+xload mirror mirror VSS VSS sg13_lv_nmos w=8u l=8u m=4 $ long and wide, saturated at node sum at ff, 85 C
+xloadcopy sum mirror VSS VSS sg13_lv_nmos w=8u l=8u m=4
+xoffset sum localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=6 $ 1.2 IREF, centres the window on the pair
+xsum suminner sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode diode
+xsumtop sum sum suminner VSS sg13_lv_nmos w=2u l=2u m=4
 
-* output with clamps
-xsumcopy copyfoot sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode copy
-xsumcopytop copytop sum copyfoot VSS sg13_lv_nmos w=2u l=2u m=4
-xsumcascode turn NC copytop VSS sg13_lv_nmos w=2u l=2u m=8 $ NMOS cascode, holds the copy's drain near node sum
-xpedestalhead pedestalhead ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
-xpedestal turn PR pedestalhead VDD sg13_lv_pmos w=4u l=2u $ removes the pedestal, the bottom clamp where xturn cuts off
-xlimit limit PR VDD VDD sg13_lv_pmos w=10u l=2u m=2 $ 2.5 IREF, the top clamp
-xlimitsw turnsource ENB limit VDD sg13_lv_pmos w=4u l=0.13u
-xturn turn turn turnsource VDD sg13_lv_pmos w=8u l=2u m=4
-xcopylimit copylimit PR VDD VDD sg13_lv_pmos w=10u l=2u m=2 $ same stack as the diode side
-xcopylimitsw copysource ENB copylimit VDD sg13_lv_pmos w=4u l=0.13u
-xcopy ICTL turn copysource VDD sg13_lv_pmos w=8u l=2u m=4
-xfloorhead floorhead ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-xfloor ICTL PR floorhead VDD sg13_lv_pmos w=9.6u l=2u $ 1.2 IREF, ICTL at the bottom clamp
+* output, ICTL = 1.2 IREF + 1.5 min(max(Isum - 0.4 IREF, 0), 1.6 IREF)
+* The pedestal feeds the cascode's source, so the cascode, not the PMOS
+* diode, cuts off at the bottom clamp and the knee does not depend on
+* the headroom at node turn.
+xturncopy turninner sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode copy
+xturncopytop turnfoot sum turninner VSS sg13_lv_nmos w=2u l=2u m=4
+xturncascode turn NC turnfoot VSS sg13_lv_nmos w=2u l=2u m=4
+xpedestal turnfoot localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ 0.4 IREF, the bottom clamp
+xceiling turnsource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=8 $ 1.6 IREF, the top clamp
+xturn turn turn turnsource VDD sg13_lv_pmos w=4u l=2u m=20 $ weak inversion at the top clamp, headroom at ss, -20 C
+xcopyceiling copysource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=12 $ same stack as the diode side, 3:2
+xcopy ICTL turn copysource VDD sg13_lv_pmos w=4u l=2u m=30
+xfloor floorfoot localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=6 $ 1.2 IREF = 0.8 Io
+xfloorcascode ICTL common floorfoot VDD sg13_lv_pmos w=4u l=2u m=6 $ VSD of xfloor near the diode's
+
+* bottom catch, sinks from the capacitor once Isum falls below the pedestal
+* Stacked short devices keep the leakage into hold under 1 % of IREF/8
+* at ff, 85 C; long ones leak more there.
+xlowcopy lowinner sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ copy of the turn side's comparison
+xlowcopytop low sum lowinner VSS sg13_lv_nmos w=2u l=2u m=4
+xlowthreshold low localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ same as the pedestal
+xlowdiode low low lowmid VSS sg13_lv_nmos w=0.3u l=0.13u
+xlowdiodefoot lowmid low VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xlowcatch hold low lowcatchmid VSS sg13_lv_nmos w=0.3u l=0.13u m=5 $ gain 5
+xlowcatchfoot lowcatchmid low VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=5
+
+* top catch, sources into the capacitor once Isum exceeds the ceiling
+* The heads on the local line keep it off until its threshold exists.
+xhighcopy highinner sum VSS VSS sg13_lv_nmos w=2u l=4u $ half a copy
+xhighcopytop highfoot sum highinner VSS sg13_lv_nmos w=2u l=2u m=2
+xhighcascode high NC highfoot VSS sg13_lv_nmos w=2u l=2u m=2
+xhighthreshold high localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5 $ (pedestal + ceiling)/2
+xhighdiode high high highmid VDD sg13_lv_pmos w=0.5u l=2u $ long narrow PMOS leak least at ff, 85 C
+xhighdiodemid highmid high highhead VDD sg13_lv_pmos w=0.5u l=2u
+xhighdiodehead highhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u
+xhighcatch hold high highcatchmid VDD sg13_lv_pmos w=0.5u l=2u m=5 $ gain 2.5
+xhighcatchmid highcatchmid high highcatchhead VDD sg13_lv_pmos w=0.5u l=2u m=5
+xhighcatchhead highcatchhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5
 .ends agc_integrator

@@ -115,6 +115,57 @@ Top clamp fell at ss_cold
    switches at mid-rail nodes were barely on and the limiter with its cascode
    did not fit 1.08 V. PMOS source headers and a shorter stack fixed it.
 
+Integrator wind-up
+   Only ICTL was clamped, so after the wake-up attack the capacitor ran on to
+   0.05 V, far past the bottom clamp, and the closed loop took more than
+   12 us to integrate back. Two catch comparators, copies of the clamp's own
+   comparison, now stop the capacitor just past each end of the window, and
+   the loop leaves a clamp within 0.5 to 0.75 us.
+
+IAVG node at 1.06 V
+   A narrow long input diode let the detector's output push the IAVG node to
+   1.06 V during the attack, where the detector's output lost compliance. A
+   wider diode holds 32 uA within 0.57 V, and a limited mirror now saturates
+   the error instead.
+
+Copies in weak inversion at unequal drains
+   Integrator copies with about 0.3 V of VDS difference were 20 to 30% off.
+   Their drains are now matched by construction.
+
+Error current through the shift resistor
+   Error current in the integrator's 52 kΩ shift resistor made a PI zero at
+   1.7 Mrad/s. A fixed current through the resistor removed it.
+
+Undershoot after the 20 dB step
+   With the plan's ωi of 0.65 Mrad/s the output undershot by 2.1 dB after the
+   1 to 10 uA step at tt. The core's law is about 1.15 times steeper than e^x
+   and the detector reads 5% high, so the loop gain was above the plan's. The
+   integrator capacitor went from 14.4 to 20.1 pF, and the undershoot fell to
+   0.19 dB.
+
+Loop closed on transistors
+--------------------------
+
+Detector woke at full output
+   In power-down the detector's log-domain state node sat near ground, the
+   state for maximum output. After EN rose, IAVG stayed at its maximum for
+   about 3 us while I0 recharged 3 pF, and the loop drove the gain to its
+   bottom clamp. Enable took 8.9 us. The state node is now preset to VDD in
+   power-down, and enable takes 3.6 us.
+
+Preset drew 113 uA in power-down
+   The first preset tied the state node to VDD. The filter's follower has its
+   source on that node, so 113 uA flowed from VDD to ground at ff_hot with EN
+   low. A second try returned the capacitor to the switched rail, which let
+   the rail's drop reach the filter and raised the step's undershoot. The
+   capacitor is back on VDD, and a second switch holds the follower's
+   cascode off in power-down. The power-down current is 0.26 uA at ff_hot.
+
+Operating points of the self-biased generator
+   The AC benches at ss_cold found the generator's zero-current solution or
+   no operating point at all. The benches now set .nodeset values near the
+   running bias lines.
+
 Bench
 -----
 

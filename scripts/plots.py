@@ -40,18 +40,22 @@ def step(run, out):
 
 
 def law(run, out):
-    path = find(run, "law", "law.txt")
-    table = measure.read_table(path, ["ictl", "gain_db", "io"])
-    x = 2 * (table["ictl"] - table["io"]) / table["io"]
+    paths = sorted(Path(run).glob("**/law/*/law.txt"))
+    if not paths:
+        sys.exit(f"plots: no law.txt of bench law under {run}")
     figure, axis = plt.subplots(figsize=(6, 4))
-    axis.plot(x, table["gain_db"], marker=".")
+    for path in paths:
+        table = measure.read_table(path, ["ictl", "gain_db", "io"])
+        x = 2 * (table["ictl"] - table["io"]) / table["io"]
+        axis.plot(x, table["gain_db"], marker=".", label=path.parent.name)
+    axis.legend()
     axis.axvspan(-0.4, 2.8, color="0.92")
     axis.set_xlabel("x = 2 Ic / Io")
     axis.set_ylabel("OUT / IN (dB)")
-    axis.set_title(f"Gain law, schematic ({path.parent.name})")
+    axis.set_title("Gain law of the core loaded by the buffer, schematic")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
-    print(f"plots: wrote {out} from {path}")
+    print(f"plots: wrote {out} from {len(paths)} runs")
 
 
 def main():

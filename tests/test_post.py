@@ -86,7 +86,9 @@ def test_step_settling_overshoot_and_release(tmp_path):
                          0.0)
     release_db = np.where(time >= post.STEP_BACK, -20 * np.exp(-(time - post.STEP_BACK) / 2e-6), 0.0)
     level = 0.5e-6 * gain * 10 ** ((attack_db + release_db) / 20)
-    write(tmp_path / "step.txt", {"time": time, "iout": tone(time, level), "vcm": np.full_like(time, 0.5),
+    # VCM settles from power-up before the window and then ripples by 3 mV
+    vcm = np.where(time < 2e-6, 0.0, 0.5 + 1.5e-3 * np.sin(2 * np.pi * post.TONE_HZ * time))
+    write(tmp_path / "step.txt", {"time": time, "iout": tone(time, level), "vcm": vcm,
                                   "iin": tone(time, 1e-6 * gain)})
     figures = post.step(tmp_path)
     assert figures["overshoot_db"] == pytest.approx(-attack_db.min(), abs=0.15)
@@ -94,6 +96,7 @@ def test_step_settling_overshoot_and_release(tmp_path):
     assert figures["settle_us"] == pytest.approx(1.5 * math.log(5), abs=0.3)
     assert figures["release_us"] == pytest.approx(2 * math.log(20), abs=0.3)
     assert figures["iin_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vcm_swing_mv"] == pytest.approx(3.0, rel=0.02)
 
 
 def test_law_of_the_ideal_series(tmp_path):

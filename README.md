@@ -1,0 +1,100 @@
+# AGC macro
+
+A current-mode automatic gain control macro for the baseband of a duty-cycled
+low-power receiver on IHP SG13G2, built from sg13_lv devices on one 1.08 to
+1.32 V rail. It takes a 1 to 10 uA peak input current from the mixer and holds
+its output current near 5 uA peak, set by a reference current. Its gain core
+is a linear-in-dB current-mode VGA whose law, Iout = Iin·exp(2Ic/Io), is the
+fourth-order Taylor series of e^x built from four cascaded four-quadrant
+multipliers of NMOS square-law cells, evaluated in nested form. A current
+buffer removes the core's DC and drives the channel filter, a full-wave
+detector with a log-domain filter measures the output, and a current-mode
+integrator sets the control current. A self-biased generator biases every
+block, and EN powers the macro down.
+
+```
+            VCM <-------------------+
+                                    |
+  IN ----> agc_core ---ICORE---> agc_buffer ----> OUT
+ (Norton)    ^   gain core           | IDET (copy)
+             | ICTL                  v
+        agc_integrator <--IAVG-- agc_detector
+             ^
+            IREF              EN --> agc_bias --> every block
+```
+
+This is the first cut: every block is on transistors, the loop is closed and
+regulates at the typical corner. The gain core is not drawn yet, and there is
+no Verilog-A model yet. What is not met or not built stands in
+[signoff/pending](signoff/pending), with its best figure and its reason.
+
+## Results
+
+Every figure comes from the schematic (no layout is extracted yet), from
+`signoff run signoff/agc.toml` at the corners of the locked limits (tt: 1.2 V,
+27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V, 85 C). The core rows run
+at -20 and 85 C at each corner.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 31.2 dB (ff_hot, 85 C) | met |
+| Gain range within 0.5 dB (stretch) | at least 30 dB | 26.9 dB (85 C) | 26.2 dB (ff_hot, 85 C) | missed |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 14.4 MHz (85 C) | 8.98 MHz (ss_cold, -20 C) | missed |
+| Law error with mismatch, 30 samples | at most 1.0 dB | 1.76 dB | | missed |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.07 to +0.07 dB | -2.44 dB (ff_hot) | missed |
+| Settled amplitude at mid-span, typical | ±0.1 dB | +0.008 dB | | met |
+| Settled amplitude, 10 mismatch samples | ±1.4 dB | -24.1 dB (one sample at the lower clamp) | | missed |
+| THD at mid-span (stretch) | below 1% | 1.15% | | missed |
+| Supply current | at most 1.0 mA | 0.73 mA | | met |
+| Enable to within 1 dB | at most 10 us | 3.6 us | 4.75 us (ss_cold) | met |
+| Settling after a 1 to 10 uA step | at most 5 us | 2.25 us | 3.25 us (ss_cold) | met |
+| Overshoot after the step | at most 1.0 dB | 0.19 dB | 0.20 dB (ff_hot) | met |
+| Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
+| Phase margin of the local loops | at least 45 deg | 63.7 deg | 58.6 deg (ss_cold) | met, one loop not probed |
+| Start-up after a supply ramp | at most 5 us | 0.29 us | 0.73 us (ss_cold) | met |
+| Release, 10 to 1 uA (recorded only) | | 6.6 us | 8.9 us (ff_hot) | |
+
+The 20 dB step on the loop equations (`make loop`, model) settles in 1.25 us
+with no undershoot at ζ = 1.2, and in 1.75 us at 0.8 times the speed.
+
+![Input steps at the typical corner](doc/step_tt.png)
+
+![Gain law at the typical corner](doc/law_tt.png)
+
+## Using it
+
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its OSDI
+models, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the
+project's sign-off tool. Only a verdict whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
+
+The main job runs the whole loop at the typical corner, prints its figures and
+writes the settling and law plots into doc/:
+
+    make main
+
+The tests run the measurement tests with pytest, then `signoff run` on each
+configuration in signoff/, then print the pending list:
+
+    make test
+
+`.ci/run` installs what it uses and calls `make test`. The whole run takes
+about 8 minutes on 8 cores.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, agc_top.spice wires them. agc_core.spice is typed out by agc_core_netlist.py |
+| benches/ | ngspice testbenches, named as in signoff/agc.toml |
+| agc/ | measurements (agc.measure), bench figures (agc.post) and the loop equations (agc.loop) |
+| scripts/ | gm/ID tables (gmid.py, `make gmid`) and the plots (plots.py) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | architecture, design review, design failures |
+| tests/ | pytest tests of the measurements and the loop equations |
+
+The gm/ID tables (`make gmid`) sweep sg13_lv nmos and pmos at tt, ss at
+-20 C and ff at 85 C from L = 0.13 to 10 um, and the size comments in the cells
+cite them. The interfaces between the blocks (bias lines, current directions,
+node voltages) are in [doc/architecture.rst](doc/architecture.rst).
