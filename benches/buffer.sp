@@ -1,6 +1,6 @@
 agc_buffer block testbench
 
-* bias stand-ins, replaced by agc_bias once it lands
+* bias stand-ins: unit devices as diodes fed from bench sources
 vsup sup 0 {vdd}
 ibn sup nb 5u
 xnb nb nb 0 0 sg13_lv_nmos w=2u l=2u

@@ -6,6 +6,9 @@ set num_threads=1
 * take Io as 1.5 times the current that reaches the IREF pin
 op
 let io_value = 1.5 * vref_probe#branch
+* spare of the VTOP replica: its source's VDS beyond saturation
+let vtop_spare_mv = 1000 * (v(xcore.vtops) - v(xcore.vtop) - @n.xcore.xmvp.nsg13_lv_pmos[vdss])
+echo "vtop_spare_mv = $&vtop_spare_mv"
 set opplot = $curplot
 setplot const
 let io = {$opplot}.io_value

@@ -141,9 +141,10 @@ Quantity             Target
 ===================  ============================================================
 detector pole pd     5 Mrad/s (800 kHz), set by a bias current, linear within 10%
                      up to three times its target
-integrator ωi        0.65 Mrad/s, so dICTL/dt = ωi·(IREF - IAVG). The error is
-                     scaled by 1/8 into about 15 pF
-damping ζ            1.2 at every corner. pd and ωi are both gm/C from IB
+integrator ωi        0.47 Mrad/s, so dICTL/dt = ωi·(IREF - IAVG). The error is
+                     scaled by 1/8 into 20.1 pF
+damping ζ            about 1.4 on transistors, where the core's law is 1.15
+                     times steeper than e^x. pd and ωi are both gm/C from IB
 ===================  ============================================================
 
 Budgets

@@ -96,8 +96,9 @@ Faults in the plan
      - step bench prints release_us.
 
 Two budgets could not be settled without devices. The VTOP stack at ss, -20 C,
-1.08 V is printed by the core bench as vtop_spare_mv (154 mV, ``sim`` at
-ss_cold). The power-down current at ff, 85 C, 1.32 V is the powerdown row.
+1.08 V is printed by the law bench as vtop_spare_mv, 162 mV at ss_cold and
+-20 C (row vtop_headroom, limit 50 mV). The power-down current at ff, 85 C,
+1.32 V is the powerdown row, 0.26 uA.
 
 Cases from a second review
 --------------------------
