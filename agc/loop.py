@@ -64,16 +64,12 @@ def step_figures(loop, low=1e-6, high=10e-6, settle=15e-6, hold=15e-6):
     def amplitude(now):
         return high if settle <= now < settle + hold else low
     time, output, _ = loop.run(amplitude, settle + 2 * hold, loop.x_high)
-    centres, amplitudes = measure.envelope(time, output, 1 / TONE_HZ, stride=0.25 / TONE_HZ)
-    half = 0.5 / TONE_HZ
-    final_high = np.mean(amplitudes[(centres > settle + hold - 3e-6) & (centres + half <= settle + hold)])
-    final_low = np.mean(amplitudes[centres > settle + 2 * hold - 3e-6])
-    attack = centres + half <= settle + hold
+    figures = measure.step_response(time, output, 1 / TONE_HZ, settle, settle + hold, 3e-6)
     return {
-        "settle_us": 1e6 * measure.settling(centres[attack], amplitudes[attack], settle, final_high, 1.0),
-        "overshoot_db": measure.overshoot_db(centres[attack], amplitudes[attack], settle, final_high),
-        "release_us": 1e6 * measure.settling(centres, amplitudes, settle + hold, final_low, 1.0),
-        "settled_ua": 1e6 * final_high,
+        "settle_us": 1e6 * figures["settle"],
+        "overshoot_db": figures["overshoot_db"],
+        "release_us": 1e6 * figures["release"],
+        "settled_ua": 1e6 * figures["final_high"],
     }
 
 

@@ -135,6 +135,30 @@ def overshoot_db(centres, amplitudes, start, final):
     return float(max(0.0, beyond.max()))
 
 
+def step_response(time, value, period, step_at, back_at, window, tolerance_db=1.0):
+    """Settling, overshoot and release of an input step up at step_at and back down at back_at.
+
+    The final levels are the mean envelope over the last window before back_at
+    and before the end. Times are in seconds, levels in the waveform's unit.
+    """
+    time, value = _check_wave(time, value)
+    centres, amplitudes = envelope(time, value, period, start=step_at - 2 * period, stride=period / 4)
+    attack = centres + period / 2 <= back_at
+    high = attack & (centres > back_at - window)
+    low = centres > time[-1] - window
+    if not np.any(high) or not np.any(low):
+        raise MeasureError("no settled window after the step")
+    final_high = float(np.mean(amplitudes[high]))
+    final_low = float(np.mean(amplitudes[low]))
+    return {
+        "settle": settling(centres[attack], amplitudes[attack], step_at, final_high, tolerance_db),
+        "overshoot_db": overshoot_db(centres[attack], amplitudes[attack], step_at, final_high),
+        "release": settling(centres, amplitudes, back_at, final_low, tolerance_db),
+        "final_high": final_high,
+        "final_low": final_low,
+    }
+
+
 def best_fit_window(control, gain_db, tolerance_db):
     """Widest span of gain whose points lie within tolerance_db of their own least-squares line.
 

@@ -82,23 +82,14 @@ def step(folder):
     table = measure.read_table(folder / "step.txt", ["time", "iout", "vcm", "iin"])
     if table["time"][-1] < STEP_STOP - 1e-9:
         raise MeasureError("the step run ends early")
-    centres, amplitudes = measure.envelope(table["time"], table["iout"], PERIOD, start=STEP_AT - 2 * PERIOD,
-                                           stride=PERIOD / 4)
-    half = PERIOD / 2
-    attack = centres + half <= STEP_BACK
-    high = attack & (centres > STEP_BACK - 2e-6)
-    low = centres > STEP_STOP - 2e-6
-    if not np.any(high) or not np.any(low):
-        raise MeasureError("no settled window in the step run")
-    final_high = float(np.mean(amplitudes[high]))
-    final_low = float(np.mean(amplitudes[low]))
+    figures = measure.step_response(table["time"], table["iout"], PERIOD, STEP_AT, STEP_BACK, 2e-6)
     before = window(table, STEP_AT - 0.05e-6, 2e-6)
     return {
-        "settle_us": 1e6 * measure.settling(centres[attack], amplitudes[attack], STEP_AT, final_high, 1.0),
-        "overshoot_db": measure.overshoot_db(centres[attack], amplitudes[attack], STEP_AT, final_high),
-        "release_us": 1e6 * measure.settling(centres, amplitudes, STEP_BACK, final_low, 1.0),
-        "final_high_db": measure.to_db(final_high, TARGET_PK),
-        "final_low_db": measure.to_db(final_low, TARGET_PK),
+        "settle_us": 1e6 * figures["settle"],
+        "overshoot_db": figures["overshoot_db"],
+        "release_us": 1e6 * figures["release"],
+        "final_high_db": measure.to_db(figures["final_high"], TARGET_PK),
+        "final_low_db": measure.to_db(figures["final_low"], TARGET_PK),
         "vcm_swing_mv": 1e3 * float(np.ptp(table["vcm"][table["time"] >= STEP_AT - 2e-6])),
         "iin_error_db": measure.to_db(
             measure.settled_amplitude(before["time"], before["iin"], PERIOD, 4), 1e-6),

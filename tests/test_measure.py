@@ -196,3 +196,21 @@ def test_envelope_with_a_finer_stride():
     assert len(centres) == 4 * 19
     assert np.diff(centres) == pytest.approx(PERIOD / 4)
     assert amplitudes == pytest.approx(2.0, rel=2e-3)
+
+
+def test_step_response_needs_settled_windows():
+    time, value = tone(1.0, cycles=12)
+    with pytest.raises(MeasureError):
+        measure.step_response(time, value, PERIOD, 2e-6, 5.9e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.step_response(time[::-1], value, PERIOD, 2e-6, 4e-6, 1e-6)
+
+
+def test_step_response_of_a_clean_step():
+    time, value = tone(1.0, cycles=40)
+    value = np.where((time >= 5e-6) & (time < 12e-6), 10 * value, value)
+    figures = measure.step_response(time, value, PERIOD, 5e-6, 12e-6, 2e-6)
+    assert figures["final_high"] == pytest.approx(10.0, rel=2e-3)
+    assert figures["final_low"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["settle"] <= PERIOD
+    assert figures["overshoot_db"] == 0.0
