@@ -5,10 +5,7 @@ vdd vdd 0 {vdd}
 venable enable 0 pwl(0 0 1u 0 1.02u {vdd} 25u {vdd} 25.02u 0)
 renable enable en 1k
 
-* reference current, Norton source fed from its own rail
-vrail rail 0 {vdd}
-iref rail iref 3.18u
-rref iref 0 1meg
+.include $ROOT/benches/reference.inc
 
 xbias vdd 0 en iref nb pb nc pc nr pr eni enb agc_bias
 
@@ -46,7 +43,7 @@ xpccascode 0 pc pcmid copyrail sg13_lv_pmos w=8u l=2u
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(nb) v(pb) v(nc) v(pc) v(nr) v(pr) v(iref) v(eni) v(enb) v(ncmid) v(pcmid) v(copyrail)
+save vref_probe#branch v(nb) v(pb) v(nc) v(pc) v(nr) v(pr) v(iref) v(eni) v(enb) v(ncmid) v(pcmid) v(copyrail)
 + i(vdd) i(vnbcopy) i(vpbcopy) i(vnrcopy) i(vprcopy)
 + @n.xbias.xdiode.nsg13_lv_nmos[ids] @n.xncmirror.nsg13_lv_nmos[vdss] @n.xpcmirror.nsg13_lv_pmos[vdss]
 tran 5n 45u
@@ -64,6 +61,7 @@ meas tran vpc find v(pc) at=20u
 meas tran vnr find v(nr) at=20u
 meas tran vpr find v(pr) at=20u
 meas tran viref find v(iref) at=20u
+meas tran iref_pin find vref_probe#branch at=20u
 meas tran vncmid find v(ncmid) at=20u
 meas tran vpcmid find v(pcmid) at=20u
 meas tran vdssn find @n.xncmirror.nsg13_lv_nmos[vdss] at=20u
@@ -84,7 +82,7 @@ meas tran pdpr find v(pr) at=45u
 let ib_ua = ib*1e6
 let nb_copy_ua = inb*1e6
 let pb_copy_ua = ipb*1e6
-let iref_pin_ua = (3.18e-6 - viref/1e6)*1e6
+let iref_pin_ua = iref_pin*1e6
 let nr_copy_ua = inr*1e6
 let pr_copy_ua = ipr*1e6
 let nc_margin_mv = (vncmid - vdssn)*1e3

@@ -4,10 +4,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * reference and bias
-.param iref_bench = 3.73u
-iref 0 iref_src {iref_bench}
-rref iref_src 0 1meg
-vref_probe iref_src iref 0
+.include $ROOT/benches/reference.inc
 xbias vdd 0 en iref nb pb nc pc nr pr eni enb agc_bias
 
 * Start the operating point near the running bias, because the self-biased

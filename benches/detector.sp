@@ -3,9 +3,7 @@ agc_detector block testbench
 * bias generator on a supply of its own, reference as in the macro benches
 vbias biassup 0 {vdd}
 ven en 0 {vdd}
-iref 0 iref_src 3.91u
-rref iref_src 0 1meg
-vref_probe iref_src iref 0
+.include $ROOT/benches/reference.inc
 xbias biassup 0 en iref nb pb nc pc nr pr eni enb agc_bias
 .nodeset v(nb)=0.4 v(pb)={vdd-0.51} v(nc)=0.7 v(pc)=0.32 v(nr)=0.34 v(pr)={vdd-0.45}
 

@@ -6,11 +6,7 @@ vbias biassupply 0 {vdd}
 venable enable 0 dc {vdd} pwl(0 0 2u 0 2.02u {vdd})
 renable enable en 1k
 
-* reference current, the macro's Norton source
-* 3.7 uA with 1 MOhm to ground puts 3.0 to 3.3 uA into the pin (3.13 uA at tt).
-iref 0 irefsource 3.7u
-rref irefsource 0 1meg
-vpin irefsource iref 0
+.include $ROOT/benches/reference.inc
 
 * bias lines
 xbias biassupply 0 en iref nb pb nc pc nr pr eni enb agc_bias
@@ -18,7 +14,7 @@ xbias biassupply 0 en iref nb pb nc pc nr pr eni enb agc_bias
 * detector stand-in, IAVG = IREF times v(level)
 vlevel level 0 dc 1 pwl(0 1 3u 1 3.01u 2 7u 2 7.01u 10 10u 10 10.01u 0.5
 + 11u 0.5 11.01u 0 21u 0 21.01u 3)
-bavg 0 iavg i = i(vpin)*v(level)
+bavg 0 iavg i = i(vref_probe)*v(level)
 
 * gain core input stand-in, a diode under an NC cascode as in the core
 xcorediode corefoot corein 0 0 sg13_lv_nmos w=1.5u l=2u
@@ -41,7 +37,7 @@ set nsources = ( xavgcopy xavgcascode xrefsink xlocalfeed xlocalcascode xcommon 
 set psources = ( xtail xpairhold xpairref xoffset xpedestal xcopy xfloor xfloorcascode xavgsource xreffeed xreferencesource )
 
 * sweep IAVG across the clamp window
-save v(xintegrator.hold) v(xintegrator.common) i(victl) i(vpin) i(vdd) i(vprobe) v(iavg) v(ictl) v(level)
+save v(xintegrator.hold) v(xintegrator.common) i(victl) i(vref_probe) i(vdd) i(vprobe) v(iavg) v(ictl) v(level)
 save @n.xintegrator.xlowcatch.nsg13_lv_nmos[ids] @n.xintegrator.xhighcatch.nsg13_lv_pmos[ids]
 foreach device $nsources
   save @n.xintegrator.{$device}.nsg13_lv_nmos[vds] @n.xintegrator.{$device}.nsg13_lv_nmos[vdss]
@@ -51,13 +47,13 @@ foreach device $psources
 end
 dc vlevel 0.85 1.15 0.0001
 
-let io = 1.5*i(vpin)
+let io = 1.5*i(vref_probe)
 let ratio = i(victl)/io
 let vcap = v(xintegrator.hold) - v(xintegrator.common)
 let gm = abs(deriv(i(victl)))/(abs(deriv(vcap)) + 1e-12)
 let low = vecmin(ratio)
 let high = vecmax(ratio)
-let iref_ua = i(vpin)[0]*1e6
+let iref_ua = i(vref_probe)[0]*1e6
 echo "iref_ua = $&iref_ua"
 echo "clamp_low_io = $&low"
 echo "clamp_high_io = $&high"
@@ -135,7 +131,7 @@ set topend = $&window_top_v
 set windowspan = $&window_mv
 
 * clamp leakage into the capacitor at the settled points x = 0 and 2.4
-let irefeighth = i(vpin)[0]/8
+let irefeighth = i(vref_probe)[0]/8
 let lowcatch = @n.xintegrator.xlowcatch.nsg13_lv_nmos[ids]
 let highcatch = @n.xintegrator.xhighcatch.nsg13_lv_pmos[ids]
 meas dc lowleak find lowcatch when ratio=1.0
@@ -150,7 +146,7 @@ meas dc holdmid find v(xintegrator.hold) when ratio=1.6
 alter vprobe dc = $&holdmid
 alter rprobe = 1
 dc vlevel 0 10 0.05
-let eighth = i(vpin)/8
+let eighth = i(vref_probe)/8
 let ierr = i(vprobe)
 meas dc err0 find ierr at=0
 meas dc err3 find ierr at=3
@@ -172,7 +168,7 @@ alter rprobe = 1e12
 
 * power-down, preset, integration and recovery from both clamps in time
 tran 5n 24u 0 5n
-let io = 1.5*i(vpin)
+let io = 1.5*i(vref_probe)
 let ratio = i(victl)/io
 let vcap = v(xintegrator.hold) - v(xintegrator.common)
 meas tran pdidd avg i(vdd) from=1.5u to=1.95u

@@ -6,10 +6,7 @@ start-up of the macro after a supply ramp
 vdd vdd 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
 ren vdd en 1k
 
-* reference, a Norton source on a rail of its own
-vrail rail 0 {vdd}
-iref rail iref 3.73u
-rref iref 0 1meg
+.include $ROOT/benches/reference.inc
 
 * input shunt and load
 rin_shunt in vcm 100k

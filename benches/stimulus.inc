@@ -3,10 +3,7 @@
 * supply
 vdd vdd 0 {vdd}
 
-* reference, a Norton source that keeps flowing while EN is low
-.param iref_bench = 3.91u
-iref 0 iref {iref_bench}
-rref iref 0 1meg
+.include $ROOT/benches/reference.inc
 
 * input shunt of the Norton source to VCM, and a probe of the pin current
 vin_probe in_src in 0
