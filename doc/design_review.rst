@@ -81,7 +81,8 @@ Faults in the plan
      - The input is halved, so the loop works at T4 of 1 or more, and each
        squaring device has 15 um² of gate.
      - mult_mc, 30 samples, ``run``: feedthrough σ 1.24% (row
-       mult_feedthrough, limit 1.5%). law_mc, 30 samples: see signoff/pending.
+       mult_feedthrough, limit 1.5%). law_mc, 30 samples: 2.80 dB, see
+       signoff/pending.
    * - R7
      - With Io from the beta multiplier the first multiplier leaves its linear
        range at 10 uA when cold.
@@ -96,7 +97,7 @@ Faults in the plan
      - step bench prints release_us.
 
 Two budgets could not be settled without devices. The VTOP stack at ss, -20 C,
-1.08 V is printed by the law bench as vtop_spare_mv, 162 mV at ss_cold and
+1.08 V is printed by the law bench as vtop_spare_mv, 153 mV at ss_cold and
 -20 C (row vtop_headroom, limit 50 mV). The power-down current at ff, 85 C,
 1.32 V is the powerdown row, 0.26 uA.
 

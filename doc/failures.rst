@@ -172,5 +172,6 @@ Bench
 Reference current lost in its shunt
    The bench's 1 MΩ Norton shunt from the IREF pin to ground takes about
    0.55 uA at the pin's 0.55 V, so 3.18 uA set at the source gave 2.63 uA at
-   the pin, and the law bench's x axis was offset. The bench source is now
-   3.73 uA, and the law benches take Io from the current that reaches the pin.
+   the pin, and the law bench's x axis was offset. The benches now take the
+   reference from one include, a 3.91 uA source trimmed for a 5.0 uA typical
+   output, and the law benches take Io from the current that reaches the pin.

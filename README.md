@@ -37,10 +37,10 @@ at -20 and 85 C at each corner.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 31.2 dB (ff_hot, 85 C) | met |
-| Gain range within 0.5 dB (stretch) | at least 30 dB | 26.9 dB (85 C) | 26.2 dB (ff_hot, 85 C) | missed |
-| -3 dB bandwidth at maximum gain | at least 10 MHz | 14.4 MHz (85 C) | 8.98 MHz (ss_cold, -20 C) | missed |
-| Law error with mismatch, 30 samples | at most 1.0 dB | 1.76 dB | | missed |
+| Gain range within 1.0 dB of a line | at least 24 dB | 31.4 dB (85 C) | 31.2 dB (ff_hot, 85 C) | met |
+| Gain range within 0.5 dB (stretch) | at least 30 dB | 26.2 dB (85 C) | 26.2 dB (tt, 85 C) | missed |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 14.6 MHz (85 C) | 14.5 MHz (ss_cold, 85 C) | met |
+| Law error with mismatch, 30 samples | at most 1.0 dB | 2.80 dB | | missed |
 | Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.07 to +0.07 dB | -2.44 dB (ff_hot) | missed |
 | Settled amplitude at mid-span, typical | ±0.1 dB | +0.008 dB | | met |
 | Settled amplitude, 10 mismatch samples | ±1.4 dB | -24.1 dB (one sample at the lower clamp) | | missed |
@@ -50,8 +50,8 @@ at -20 and 85 C at each corner.
 | Settling after a 1 to 10 uA step | at most 5 us | 2.25 us | 3.25 us (ss_cold) | met |
 | Overshoot after the step | at most 1.0 dB | 0.19 dB | 0.20 dB (ff_hot) | met |
 | Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
-| Phase margin of the local loops | at least 45 deg | 63.7 deg | 58.6 deg (ss_cold) | met, one loop not probed |
-| Start-up after a supply ramp | at most 5 us | 0.29 us | 0.73 us (ss_cold) | met |
+| Phase margin of the local loops | at least 45 deg | 65.3 deg | 58.9 deg (ss_cold), none at ff_hot | missed, one loop not probed |
+| Start-up after a supply ramp | at most 5 us | 0.29 us | 0.72 us (ss_cold) | met |
 | Release, 10 to 1 uA (recorded only) | | 6.6 us | 8.9 us (ff_hot) | |
 
 The 20 dB step on the loop equations (`make loop`, model) settles in 1.25 us
