@@ -1,38 +1,56 @@
 # AGC macro
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists gmid loop main test pytest signoff pending plots clean
+# Python environment of the project, made from requirements.txt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all env netlists gmid loop main plots test pytest signoff pending clean
 
 all: gmid netlists
+
+env: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # netlists typed out by scripts, built again for the committed copies to be compared
 netlists: build/cells/agc_core.spice
 
-build/cells/agc_core.spice: cells/agc_core_netlist.py
+build/cells/agc_core.spice: cells/agc_core_netlist.py | env
 	mkdir -p build/cells
 	$(PYTHON) cells/agc_core_netlist.py $@
 
 # gm/ID tables from ngspice sweeps
 gmid: build/gmid/tables.txt
 
-build/gmid/tables.txt: scripts/gmid.py
+build/gmid/tables.txt: scripts/gmid.py | env
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 # loop equations: 20 dB step and enable
-loop:
+loop: env
 	$(PYTHON) -m agc.loop
 
-# whole loop at tt: settled amplitude and the 20 dB step, with the settling plot
+# whole loop at tt: settled amplitude and the 20 dB step, plots under build/main
 main: gmid
 	$(SIGNOFF) sim signoff/agc.toml amplitude step law --corner tt --samples 0 --out build/main
-	$(PYTHON) scripts/plots.py law --run build/main --out doc/law_tt.png
-	$(PYTHON) scripts/plots.py step --run build/main --out doc/step_tt.png
+	$(PYTHON) scripts/plots.py law --run build/main --out build/main/law_tt.png
+	$(PYTHON) scripts/plots.py step --run build/main --out build/main/step_tt.png
 
-pytest:
+# the committed datasheet plots, from a run of their own
+plots: gmid
+	$(SIGNOFF) sim signoff/agc.toml amplitude step law --corner tt --samples 0 --out build/plots
+	$(PYTHON) scripts/plots.py law --run build/plots --out doc/law_tt.png
+	$(PYTHON) scripts/plots.py step --run build/plots --out doc/step_tt.png
+
+pytest: env
 	$(PYTHON) -m pytest -q tests
 
 signoff: gmid netlists
