@@ -267,3 +267,28 @@ def furthest(values, reference=0.0):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasureError("furthest needs finite values")
     return max(values, key=lambda value: abs(value - reference))
+
+
+def operating_point_drift(operating, settled, tolerances):
+    """Worst difference between an operating point and the settled transient, in units of its allowance.
+
+    tolerances maps each quantity to (relative, absolute). A quantity's
+    allowance is the larger of relative times the settled value and absolute.
+    Returns the worst ratio and the quantity that gave it.
+    """
+    worst, worst_name = -1.0, None
+    for name, (relative, absolute) in tolerances.items():
+        if name not in operating or name not in settled:
+            raise MeasureError(f"no {name} in the operating point or the transient")
+        op_value, settled_value = float(operating[name]), float(settled[name])
+        if not (math.isfinite(op_value) and math.isfinite(settled_value)):
+            raise MeasureError(f"{name} is not finite")
+        allowance = max(relative * abs(settled_value), absolute)
+        if allowance <= 0:
+            raise MeasureError(f"{name} has no allowance")
+        ratio = abs(op_value - settled_value) / allowance
+        if ratio > worst:
+            worst, worst_name = ratio, name
+    if worst_name is None:
+        raise MeasureError("no quantities to compare")
+    return worst, worst_name

@@ -24,6 +24,9 @@ STEP_BACK = 16.01e-6
 STEP_STOP = 28e-6
 # law bench: control points of the loop, in x = 2 Ic / Io
 LAW_POINTS = (0.0, 1.16, 2.40)
+# AC benches: allowed drift of the operating point from the settled transient
+OPERATING_TOLERANCES = {"ib": (0.02, 0.0), "iref": (0.02, 0.0), "vtop": (0.0, 0.01), "in": (0.0, 0.01),
+                        "icore": (0.0, 0.01)}
 
 
 def window(table, stop, length):
@@ -96,6 +99,20 @@ def step(folder):
     }
 
 
+def operating_point(folder):
+    """Refuse an AC run whose operating point is not the one that the circuit settles to."""
+    table = measure.read_table(folder / "op_check.txt", list(OPERATING_TOLERANCES))
+    if len(table["ib"]) != 2:
+        raise MeasureError("op_check.txt must hold the operating point and the settled transient")
+    operating = {name: values[0] for name, values in table.items()}
+    settled = {name: values[1] for name, values in table.items()}
+    drift, name = measure.operating_point_drift(operating, settled, OPERATING_TOLERANCES)
+    if drift > 1:
+        raise MeasureError(f"the operating point is not the running one: {name} is {operating[name]:.4g} "
+                           f"against {settled[name]:.4g} after the transient")
+    return {"op_drift": drift}
+
+
 def _law_table(folder):
     table = measure.read_table(folder / "law.txt", ["ictl", "gain_db", "io"])
     io = table["io"][0]
@@ -109,26 +126,26 @@ def law(folder):
     span, first, last = measure.best_fit_window(x, gain_db, 1.0)
     span_fine, _, _ = measure.best_fit_window(x, gain_db, 0.5)
     return {"range_db": span, "range_fine_db": span_fine, "range_x_low": float(x[first]),
-            "range_x_high": float(x[last])}
+            "range_x_high": float(x[last]), **operating_point(folder)}
 
 
 def law_mc(folder):
     x, gain_db = _law_table(folder)
     inside = (x >= -0.4 - 1e-6) & (x <= 2.8 + 1e-6)
     errors = measure.law_errors(x[inside], gain_db[inside], LAW_POINTS)
-    return {"error_db": [abs(error) for error in errors]}
+    return {"error_db": [abs(error) for error in errors], **operating_point(folder)}
 
 
 def bandwidth(folder):
     table = measure.read_table(folder / "bandwidth.txt", ["frequency", "gain_db"])
-    return {"f3db_mhz": measure.f3db(table["frequency"], table["gain_db"]) / 1e6}
+    return {"f3db_mhz": measure.f3db(table["frequency"], table["gain_db"]) / 1e6, **operating_point(folder)}
 
 
 def stability(folder):
     paths = sorted(folder.glob("loop_*.txt"))
     if not paths:
         raise MeasureError("no loop gains in the run")
-    figures = {"phase_margin_deg": []}
+    figures = {"phase_margin_deg": [], **operating_point(folder)}
     for path in paths:
         table = measure.read_table(path, ["frequency", "t_re", "t_im"])
         margin = measure.phase_margin(table["frequency"], table["t_re"] + 1j * table["t_im"])

@@ -32,3 +32,12 @@ viavg iavg 0 0.45
 rload out hold 1k
 cload out 0 2p
 vhold hold 0 {vdd/2}
+
+* unit copies of the master and reference lines, drains held at their diodes
+vcopy copyrail 0 {vdd}
+xnbcopy nbdrain nb 0 0 sg13_lv_nmos w=2u l=2u
+enbdrain nbforce 0 nb 0 1
+vnbcopy nbforce nbdrain 0
+xnrcopy nrdrain nr 0 0 sg13_lv_nmos w=2u l=2u
+enrdrain nrforce 0 nr 0 1
+vnrcopy nrforce nrdrain 0

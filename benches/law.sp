@@ -1,5 +1,12 @@
 gain law of the core
 .include $ROOT/benches/core_stimulus.inc
+.include $ROOT/benches/op_check.inc
+
+* copy of the core's VTOP source outside the core, with its terminals held
+* at the core's nodes, for its saturation voltage
+evtops vtops_copy 0 xcore.vtops 0 1
+evtop vtop_copy 0 xcore.vtop 0 1
+xvtopsource vtop_copy pr vtops_copy vdd sg13_lv_pmos w=12u l=2.15u ng=6
 
 .control
 set num_threads=1
@@ -7,7 +14,7 @@ set num_threads=1
 op
 let io_value = 1.5 * vref_probe#branch
 * spare of the VTOP replica: its source's VDS beyond saturation
-let vtop_spare_mv = 1000 * (v(xcore.vtops) - v(xcore.vtop) - @n.xcore.xmvp.nsg13_lv_pmos[vdss])
+let vtop_spare_mv = 1000 * (v(xcore.vtops) - v(xcore.vtop) - @n.xvtopsource.nsg13_lv_pmos[vdss])
 echo "vtop_spare_mv = $&vtop_spare_mv"
 set opplot = $curplot
 setplot const

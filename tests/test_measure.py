@@ -214,3 +214,21 @@ def test_step_response_of_a_clean_step():
     assert figures["final_low"] == pytest.approx(1.0, rel=2e-3)
     assert figures["settle"] <= PERIOD
     assert figures["overshoot_db"] == 0.0
+
+
+def test_operating_point_drift_in_units_of_the_allowance():
+    tolerances = {"current": (0.02, 0.0), "voltage": (0.0, 0.01)}
+    # 4 % on the current is twice its allowance, 5 mV half of the voltage's
+    drift, name = measure.operating_point_drift({"current": 1.04e-6, "voltage": 0.505},
+                                                {"current": 1e-6, "voltage": 0.5}, tolerances)
+    assert (drift, name) == (pytest.approx(2.0), "current")
+    drift, name = measure.operating_point_drift({"current": 1.01e-6, "voltage": 0.48},
+                                                {"current": 1e-6, "voltage": 0.5}, tolerances)
+    assert (drift, name) == (pytest.approx(2.0), "voltage")
+
+
+def test_operating_point_drift_needs_every_quantity():
+    with pytest.raises(measure.MeasureError):
+        measure.operating_point_drift({"current": 1.0}, {}, {"current": (0.02, 0.0)})
+    with pytest.raises(measure.MeasureError):
+        measure.operating_point_drift({"current": float("nan")}, {"current": 1.0}, {"current": (0.02, 0.0)})

@@ -99,7 +99,16 @@ def test_step_settling_overshoot_and_release(tmp_path):
     assert figures["vcm_swing_mv"] == pytest.approx(3.0, rel=0.02)
 
 
+RUNNING = {"ib": 6.26e-6, "iref": 3.39e-6, "vtop": 0.635, "in": 0.249, "icore": 0.543}
+
+
+def write_operating_point(path, settled=None):
+    settled = {**RUNNING, **(settled or {})}
+    write(path / "op_check.txt", {name: np.array([RUNNING[name], settled[name]]) for name in RUNNING})
+
+
 def test_law_of_the_ideal_series(tmp_path):
+    write_operating_point(tmp_path)
     io = 4.77e-6
     x = np.linspace(-1.5, 3.35, 120)
     write(tmp_path / "law.txt", {"ictl": io * (1 + x / 2),
@@ -120,6 +129,7 @@ def test_law_with_two_values_of_io_fails(tmp_path):
 
 
 def test_bandwidth(tmp_path):
+    write_operating_point(tmp_path)
     frequency = np.logspace(6, 9, 121)
     write(tmp_path / "bandwidth.txt", {"frequency": frequency,
                                        "gain_db": 20 * np.log10(np.abs(2 / (1 + 1j * frequency / 25e6)))})
@@ -134,10 +144,38 @@ def test_main_fails_on_a_garbled_run(tmp_path, capsys):
 
 
 def test_main_prints_figures(tmp_path, capsys):
+    write_operating_point(tmp_path)
     frequency = np.logspace(6, 9, 121)
     write(tmp_path / "bandwidth.txt", {"frequency": frequency,
                                        "gain_db": 20 * np.log10(np.abs(1 / (1 + 1j * frequency / 25e6)))})
     post.main(["bandwidth", "--folder", str(tmp_path)])
-    name, value = capsys.readouterr().out.split(" = ")
+    lines = capsys.readouterr().out.splitlines()
+    name, value = lines[0].split(" = ")
     assert name == "f3db_mhz"
     assert float(value) == pytest.approx(25, rel=0.01)
+    assert lines[1] == "op_drift = 0"
+
+
+def test_operating_point_within_its_allowance(tmp_path):
+    # 1 % on IB is half its 2 % allowance, 4 mV on VTOP under its 10 mV
+    write_operating_point(tmp_path, {"ib": RUNNING["ib"] * 1.01, "vtop": RUNNING["vtop"] + 0.004})
+    assert post.operating_point(tmp_path)["op_drift"] == pytest.approx(0.5, rel=0.02)
+
+
+@pytest.mark.parametrize("settled", [{"ib": 0.5 * RUNNING["ib"]}, {"iref": 2 * RUNNING["iref"]},
+                                     {"in": RUNNING["in"] - 0.05}, {"icore": RUNNING["icore"] + 0.02}])
+def test_a_false_operating_point_refuses_the_run(tmp_path, settled):
+    write_operating_point(tmp_path, settled)
+    with pytest.raises(MeasureError, match="not the running one"):
+        post.operating_point(tmp_path)
+
+
+def test_bandwidth_without_its_operating_point_check_fails(tmp_path):
+    frequency = np.logspace(6, 9, 121)
+    write(tmp_path / "bandwidth.txt", {"frequency": frequency,
+                                       "gain_db": 20 * np.log10(np.abs(1 / (1 + 1j * frequency / 25e6)))})
+    with pytest.raises(MeasureError, match="op_check.txt"):
+        post.bandwidth(tmp_path)
+    (tmp_path / "op_check.txt").write_text("ib iref vtop in icore\n1 2 3 4 5\n1 2 3 x 5\n")
+    with pytest.raises(MeasureError):
+        post.bandwidth(tmp_path)
