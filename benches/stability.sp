@@ -1,10 +1,13 @@
 local loop gains of the core and the buffer
 .include $ROOT/benches/core_stimulus.inc
+.include $ROOT/benches/op_check.inc
 
 * loop probes: an AC current into a node of each loop, and a capacitor that
 * freezes the loop's amplifier input when it is switched to 1 F
 iprobe_core_vcm 0 vcm dc 0 ac 0
 cfreeze_core_vcm xcore.rb 0 1e-18
+iprobe_core_input 0 in dc 0 ac 0
+cfreeze_core_input xcore.fb 0 1e-18
 iprobe_buffer_input 0 xbuffer.reg0 dc 0 ac 0
 cfreeze_buffer_input xbuffer.shift0 0 1e-18
 iprobe_buffer_out 0 xbuffer.reg1 dc 0 ac 0
@@ -17,9 +20,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* silence the input tone, so that each probe is the only AC source
+alter @iin[acmag] = 0
+
 * The loop gain is T = Zopen / Zclosed - 1 at the injected node.
-set loops = ( core_vcm buffer_input buffer_out buffer_servo )
-set nodes = ( vcm xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
+set loops = ( core_vcm core_input buffer_input buffer_out buffer_servo )
+set nodes = ( vcm in xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
 let index = 1
 foreach loop $loops
   set position = "$&index"

@@ -56,7 +56,9 @@ xmhx0 S0 VB H0 VSS sg13_lv_nmos w=10u l=0.35u ng=5
 xmprb Prbm PR VDD VDD sg13_lv_pmos w=8u l=2.15u ng=4
 xmpcrb RB PC Prbm VDD sg13_lv_pmos w=0.55u l=0.35u
 xmrx RB VB VCM VSS sg13_lv_nmos w=4u l=0.35u ng=2
-xmry VCM RB VSS VSS sg13_lv_nmos w=2u l=2u
+* My's replica at short L and high density: its VGS, near 0.45 V at ff, 85 C, keeps
+* Mrx 60 mV beyond saturation, where a long-channel replica left it in triode
+xmry VCM RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xccr RB VSS cap_cmim w=10u l=10u
 
 * set the follower gate
