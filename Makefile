@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env netlists gmid loop main plots test pytest signoff pending clean
+.PHONY: all env netlists gmid loop main plots shares crossings test pytest signoff pending clean
 
 all: gmid netlists
 
@@ -49,6 +49,14 @@ plots: gmid
 	$(SIGNOFF) sim signoff/agc.toml amplitude step law --corner tt --samples 0 --out build/plots
 	$(PYTHON) scripts/plots.py law --run build/plots --out doc/law_tt.png
 	$(PYTHON) scripts/plots.py step --run build/plots --out doc/step_tt.png
+
+# law error with mismatch on one device group at a time, outside CI
+shares: env
+	$(PYTHON) scripts/mismatch_shares.py
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: gmid netlists
+	$(PYTHON) scripts/crossings.py
 
 pytest: env
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,8 @@
 * The AC analyses linearise around an operating point that ngspice reaches
 * from the .nodeset hints. A transient from zero state, with the generator's
 * own start-up, settles where the circuit runs. The post compares the two.
+* Gear integration: the trapezoidal rule stalled in the start-up of one mismatch sample
+.options method=gear
 .control
 set num_threads=1
 op
