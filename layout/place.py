@@ -1,0 +1,305 @@
+"""Placement of the gain core: quads, interdigitated mirrors and rows"""
+from collections import defaultdict
+from itertools import combinations
+from dataclasses import dataclass, field
+
+from .netlist import flatten
+
+CASCODE_GATES = {"PC", "NC", "ENB"}
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+UNIT_GAP = 0.8
+GATE_MARGIN = 0.7
+ROW_WIDTH = 200.0
+
+
+@dataclass
+class Unit:
+    device: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    nets: dict
+    group: str = ""
+    member: str = ""
+    x: float = 0.0
+    y: float = 0.0
+    params: dict = field(default_factory=dict)
+
+    @property
+    def width(self):
+        """Active width of a MOS unit, or the body of a passive one."""
+        if self.kind in ("nmos", "pmos"):
+            return round(self.ng * (self.l + 0.38) + 0.3, 3)
+        return self.params["width"]
+
+    @property
+    def height(self):
+        if self.kind in ("nmos", "pmos"):
+            return round(self.w / self.ng, 3)
+        return self.params["height"]
+
+    @property
+    def pitch(self):
+        margin = GATE_MARGIN if self.kind in ("nmos", "pmos") else 1.0
+        return round(margin + self.width + UNIT_GAP, 3)
+
+    @property
+    def center(self):
+        return (self.x + self.width / 2, self.y + self.height / 2)
+
+
+@dataclass
+class Segment:
+    name: str
+    kind: str
+    units: list
+    centroid: bool = False
+
+    @property
+    def width(self):
+        return sum(unit.pitch for unit in self.units)
+
+    @property
+    def height(self):
+        return max(unit.height for unit in self.units)
+
+
+def um(value):
+    return round(value * 1e6, 3)
+
+
+def mos_unit(device, fingers=None, member=""):
+    ng = device.ng if fingers is None else fingers
+    w = um(device.w) if fingers is None else round(um(device.w) / device.ng * fingers, 3)
+    return Unit(device.name, device.kind, w, um(device.l), ng, dict(device.nets), member=member or device.name)
+
+
+def dummy_like(unit):
+    rail = RAILS[unit.kind]
+    return Unit("dummy", unit.kind, unit.w, unit.l, unit.ng, {"d": rail, "g": rail, "s": rail, "b": rail},
+                group=unit.group, member="dummy")
+
+
+def small_order(counts, spare=3):
+    """Common-centroid slots of a small group by search, with as few dummies as it takes."""
+    names = sorted(counts, key=lambda name: -counts[name])
+    total = sum(counts.values())
+    for size in range(total, total + spare + 1):
+        offsets = [2 * index - (size - 1) for index in range(size)]
+
+        def search(free, index):
+            if index == len(names):
+                return {}
+            for chosen in combinations(sorted(free), counts[names[index]]):
+                if sum(chosen) == 0:
+                    rest = search(free - set(chosen), index + 1)
+                    if rest is not None:
+                        rest.update((offset, names[index]) for offset in chosen)
+                        return rest
+            return None
+
+        found = search(set(offsets), 0)
+        if found is not None:
+            return [found.get(offset) for offset in offsets]
+    return None
+
+
+def symmetric_order(counts):
+    """Slots of a 1-D common-centroid row: member names, None for a dummy.
+
+    Even counts go in mirrored pairs. The first odd member takes the centre. Every
+    further two odd members take mirrored triples at offsets (-a, -b, +(a+b)) and
+    (+a, +b, -(a+b)), which keep each sum on the centre. Gaps get dummies.
+    """
+    if sum(counts.values()) <= 16:
+        return small_order(counts)
+    left = dict(counts)
+    odd = [name for name in sorted(left, key=lambda name: -left[name]) if left[name] % 2]
+    centre = None
+    if odd and sum(left.values()) % 2:
+        centre = odd.pop(0)
+        left[centre] -= 1
+    if any(left[name] < 3 for name in odd):
+        return None
+    if len(odd) % 2:
+        odd.append(None)
+    slots = {0: centre} if centre is not None or odd else {}
+    for first, second in zip(odd[::2], odd[1::2]):
+        free = [offset for offset in range(1, 4 * len(slots) + 8) if offset not in slots]
+        low, high = free[0], free[1]
+        while low + high in slots:
+            high = free[free.index(high) + 1]
+        for name, sign in ((first, -1), (second, 1)):
+            slots[sign * low] = slots[sign * high] = name
+            slots[-sign * (low + high)] = name
+            if name:
+                left[name] -= 3
+    pairs = {name: left[name] // 2 for name in left}
+    placed = defaultdict(int)
+    offset = 0
+    for _ in range(sum(pairs.values())):
+        offset += 1
+        while offset in slots:
+            offset += 1
+        name = max(pairs, key=lambda name: (pairs[name] - placed[name]) / max(pairs[name], 1)
+                   if placed[name] < pairs[name] else -1)
+        placed[name] += 1
+        slots[-offset] = slots[offset] = name
+    reach = max(slots) if slots else 0
+    for offset in range(-reach, reach + 1):
+        slots.setdefault(offset, None)
+    return [slots[key] for key in sorted(slots)]
+
+
+def arrange(name, kind, members, end_dummies=False):
+    """Interdigitate units of several members, common-centroid where it can be."""
+    counts = {member: len(units) for member, units in members.items()}
+    order = symmetric_order(counts)
+    centroid = order is not None
+    if order is None:
+        order = [member for index in range(max(counts.values())) for member in members if index < counts[member]]
+    pool = {member: list(units) for member, units in members.items()}
+    template = next(iter(members.values()))[0]
+    units = [pool[member].pop(0) if member else dummy_like(template) for member in order]
+    if end_dummies:
+        units = [dummy_like(template)] + units + [dummy_like(template)]
+    for unit in units:
+        unit.group = name
+    return Segment(name, kind, units, centroid)
+
+
+def find_groups(devices):
+    """Quads of the multipliers, mirror families, and single devices."""
+    segments = []
+    taken = set()
+
+    # quads: the matched devices of each multiplier's squaring cells
+    multipliers = defaultdict(list)
+    for device in devices:
+        if len(device.path) >= 2:
+            multipliers[device.path[0]].append(device)
+    for mult, cell_devices in sorted(multipliers.items()):
+        sizes = defaultdict(list)
+        for device in cell_devices:
+            sizes[(device.kind, device.w, device.l, device.ng)].append(device)
+        matched = max(sizes.values(), key=len)
+        members = defaultdict(list)
+        for device in matched:
+            members[device.path[1]].append(mos_unit(device, member=device.path[1]))
+        segments.append(arrange(f"quad {mult}", matched[0].kind, members, end_dummies=True))
+        rest = [device for device in cell_devices if device not in matched]
+        segments.append(Segment(f"quad {mult} cascodes", rest[0].kind,
+                                [mos_unit(device) for device in rest]))
+        taken.update(device.name for device in cell_devices)
+
+    # mirror families: one gate net, one finger size, split into single fingers
+    families = defaultdict(list)
+    for device in devices:
+        if device.name in taken or device.kind not in RAILS or device.nets["g"] in CASCODE_GATES:
+            continue
+        key = (device.kind, device.nets["g"], device.l, round(um(device.w) / device.ng, 3))
+        families[key].append(device)
+    for (kind, gate, _, _), members in sorted(families.items(), key=lambda item: item[0][:2]):
+        if len(members) < 2:
+            continue
+        units = {}
+        for device in members:
+            units[device.name] = [mos_unit(device, fingers=1) for _ in range(device.ng * device.m)]
+        segments.append(arrange(f"mirror {gate}", kind, units))
+        taken.update(device.name for device in members)
+
+    # cascodes next to the family they sit on
+    owner = {}
+    for segment in segments:
+        for unit in segment.units:
+            owner.setdefault(unit.nets["d"], segment)
+    attached = defaultdict(list)
+    for device in devices:
+        if device.name in taken or device.kind not in RAILS:
+            continue
+        segment = owner.get(device.nets["s"])
+        if segment is not None and segment.kind == device.kind and not segment.name.startswith("quad"):
+            attached[segment.name].append(device)
+            taken.add(device.name)
+    for name, members in attached.items():
+        kind = members[0].kind
+        units = [mos_unit(device) for device in members for _ in range(device.m)]
+        segments.append(Segment(f"{name} cascodes", kind, units))
+
+    # everything else, one device at a time
+    for device in devices:
+        if device.name in taken:
+            continue
+        if device.kind in RAILS:
+            units = [mos_unit(device) for _ in range(device.m)]
+            segments.append(Segment(device.name, device.kind, units))
+        else:
+            segments.append(Segment(device.name, "passive", [passive_unit(device)]))
+    return segments
+
+
+def passive_unit(device):
+    if device.kind == "cmim":
+        side_w, side_l = um(device.w), um(device.l)
+        params = {"w": side_w, "l": side_l, "width": side_w, "height": side_l}
+    else:
+        bends = 5
+        stripe = round(um(device.l) / (bends + 1), 2)
+        params = {"w": um(device.w), "l": stripe, "b": bends,
+                  "width": round((bends + 1) * (um(device.w) + 0.18) + 0.5, 3), "height": stripe + 1.0}
+    return Unit(device.name, device.kind, um(device.w), um(device.l), 1, dict(device.nets), member=device.name,
+                params=params)
+
+
+def pack_rows(segments):
+    """Rows of one kind, tallest first, each at most ROW_WIDTH unless one segment is wider."""
+    rows = []
+    for kind in ("nmos", "pmos", "passive"):
+        mine = sorted((segment for segment in segments if segment.kind == kind),
+                      key=lambda segment: (-segment.height, segment.name))
+        limit = max([ROW_WIDTH] + [segment.width for segment in mine])
+        row = []
+        for segment in mine:
+            if row and sum(item.width for item in row) + segment.width > limit:
+                rows.append((kind, row))
+                row = []
+            row.append(segment)
+        if row:
+            rows.append((kind, row))
+    return rows
+
+
+def placement(netlist, top="agc_core"):
+    """Segments in rows with x of every unit, y of the rows left to the drawing."""
+    ports, devices = flatten(netlist, top)
+    segments = find_groups(devices)
+    rows = pack_rows(segments)
+    for kind, row in rows:
+        x = 0.0
+        for segment in row:
+            for unit in segment.units:
+                margin = GATE_MARGIN if unit.kind in RAILS else 1.0
+                unit.x = round(x + margin, 3)
+                x += unit.pitch
+    return ports, devices, rows
+
+
+def centroid_errors(segments, tolerance=1e-3):
+    """Members of a common-centroid segment whose centroid is off the segment's own."""
+    errors = []
+    for segment in segments:
+        if not segment.centroid:
+            continue
+        members = defaultdict(list)
+        for unit in segment.units:
+            if unit.member != "dummy":
+                members[unit.member].append(unit.center)
+        centres = {member: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+                   for member, points in members.items()}
+        reference = next(iter(centres.values()))
+        for member, centre in centres.items():
+            if abs(centre[0] - reference[0]) > tolerance or abs(centre[1] - reference[1]) > tolerance:
+                errors.append(f"{segment.name}: {member} at {centre[0]:.3f}, {centre[1]:.3f} "
+                              f"against {reference[0]:.3f}, {reference[1]:.3f}")
+    return errors
