@@ -244,8 +244,9 @@ def passive_unit(device):
         side_w, side_l = um(device.w), um(device.l)
         params = {"w": side_w, "l": side_l, "width": side_w, "height": side_l}
     else:
-        bends = 5
-        stripe = round(um(device.l) / (bends + 1), 2)
+        # each bend adds a bar of 2 w + ps to the length that LVS sees
+        bends, space = 5, 0.18
+        stripe = round((um(device.l) - bends * (2 * um(device.w) + space)) / (bends + 1), 2)
         params = {"w": um(device.w), "l": stripe, "b": bends,
                   "width": round((bends + 1) * (um(device.w) + 0.18) + 0.5, 3), "height": stripe + 1.0}
     return Unit(device.name, device.kind, um(device.w), um(device.l), 1, dict(device.nets), member=device.name,

@@ -1,0 +1,293 @@
+"""Gain core layout: kit PCells in rows, one Metal3 track a net over each row"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+from .place import RAILS, centroid_errors, placement
+
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, NWELL, METAL3_PIN = (125, 0), (126, 0), (31, 0), (30, 2)
+TRACK_PITCH = 0.5
+SPINE_PITCH = 0.5
+TIE_HEIGHT = 1.0
+HERE = Path(__file__).resolve().parent
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, half):
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via_stack(cell, x, y, low, high):
+    """Vias from metal low up to metal high (1 is Metal1), with landing pads of minimum area."""
+    metals = {2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+    vias = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+    for level in range(low, high):
+        square(cell, vias[level], x, y, 0.095)
+        if level > low:
+            square(cell, metals[level], x, y, 0.2)
+
+
+def pcell_name(unit):
+    if unit.kind in RAILS:
+        return f"{unit.kind}_w{unit.w:g}_l{unit.l:g}_ng{unit.ng}".replace(".", "p")
+    return f"{unit.kind}_" + "_".join(f"{key}{unit.params[key]:g}" for key in ("w", "l", "b")
+                                      if key in unit.params).replace(".", "p")
+
+
+def pcell_params(unit):
+    if unit.kind in RAILS:
+        return {"w": f"{unit.w:g}u", "l": f"{unit.l:g}u", "ng": unit.ng}
+    params = {"w": f"{unit.params['w']:g}u", "l": f"{unit.params['l']:g}u"}
+    if "b" in unit.params:
+        params["b"] = str(unit.params["b"])
+    return params
+
+
+def make_pcells(requests, folder):
+    """Run the kit's PCells in KLayout's Python and read the cells back."""
+    folder.mkdir(parents=True, exist_ok=True)
+    request, library = folder / "pcells.json", folder / "pcells.gds"
+    request.write_text(json.dumps(requests, indent=1))
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    subprocess.run([python, str(HERE / "pcells.py"), str(request), str(library)], check=True,
+                   stdout=subprocess.DEVNULL)
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
+    for cell in cells.values():
+        cell.remove(*cell.labels)
+    return cells
+
+
+def terminals(unit, pcell):
+    """(net, x, y, level) of each terminal: a landing point on Metal1 or, for a MIM, Metal5."""
+    x, y = unit.x, unit.y
+    if unit.kind in RAILS:
+        pitch = unit.l + 0.38
+        points = [(unit.nets["s" if column % 2 == 0 else "d"], x + 0.15 + column * pitch, y + unit.height / 2, 1)
+                  for column in range(unit.ng + 1)]
+        points.append((unit.nets["g"], x - 0.35, y + unit.height + 0.34, 1))
+        return points
+    if unit.kind == "rppd":
+        pins = sorted((polygon.bounding_box() for polygon in pcell.polygons if (polygon.layer, polygon.datatype) == (8, 2)),
+                      key=lambda bounds: bounds[0][0])
+        return [(unit.nets[role], x + (low[0] + high[0]) / 2, y + (low[1] + high[1]) / 2, 1)
+                for role, (low, high) in zip(("p", "n"), (pins[0], pins[-1]))]
+    side = unit.params["l"]
+    return [(unit.nets["n"], x + 0.2, y + side + 2.4, 5), (unit.nets["p"], x + unit.width - 0.6, y + side + 3.4, 5)]
+
+
+def draw_device(top, unit, pcell):
+    top.add(gdstk.Reference(pcell, (unit.x, unit.y)))
+    x, y, h = unit.x, unit.y, unit.height
+    if unit.kind in RAILS:
+        # gate bar over the finger ends, contact on its left
+        right = x + unit.ng * (unit.l + 0.38) - 0.04
+        box(top, GATPOLY, x - 0.5, y + h + 0.14, right, y + h + 0.54)
+        square(top, CONT, x - 0.35, y + h + 0.34, 0.08)
+        box(top, METAL1, x - 0.495, y + h + 0.195, x - 0.205, y + h + 0.515)
+        return
+    if unit.kind == "cmim":
+        side = unit.params["l"]
+        # bottom plate up to a Metal5 landing, top plate over to a Metal5 island
+        box(top, METAL5, x - 0.6, y + side, x + 1.0, y + side + 3.0)
+        box(top, TOPMETAL1, x + side - 2.5, y + side - 1.0, x + side + 0.04, y + side + 4.0)
+        box(top, METAL5, x + side - 2.3, y + side + 1.4, x + side - 0.2, y + side + 3.8)
+        box(top, TOPVIA1, x + side - 1.46, y + side + 2.4, x + side - 1.04, y + side + 2.82)
+
+
+def build(netlist, out, work, top_name="agc_core"):
+    ports, devices, rows = placement(netlist, top_name)
+    errors = centroid_errors([segment for _, row in rows for segment in row])
+    if errors:
+        sys.exit("draw: centroid off: " + "; ".join(errors))
+    print(f"draw: {len(devices)} devices in {sum(len(s.units) for _, r in rows for s in r)} units, {len(rows)} rows")
+
+    # kit cells
+    units = [unit for _, row in rows for segment in row for unit in segment.units]
+    requests = {}
+    for unit in units:
+        requests.setdefault(pcell_name(unit), {"name": pcell_name(unit), "pcell": unit.kind,
+                                               "params": pcell_params(unit)})
+    widths = {kind: max(sum(segment.width for segment in row) for k, row in rows if k == kind)
+              for kind, _ in rows}
+    for index, (kind, row) in enumerate(rows):
+        if kind in RAILS:
+            length = sum(segment.width for segment in row) + 1.6
+            tap = "ptap1" if kind == "nmos" else "ntap1"
+            requests[f"{tap}_{index}"] = {"name": f"{tap}_{index}", "pcell": tap,
+                                          "params": {"w": f"{length:.2f}u", "l": f"{TIE_HEIGHT:g}u"}}
+    cells = make_pcells(list(requests.values()), Path(work))
+    for unit in units:
+        if unit.kind in RAILS:
+            bounds = cells[pcell_name(unit)].bounding_box()
+            expected = unit.x + unit.width
+            if unit.kind == "nmos" and abs(bounds[1][0] - unit.width) > 1e-3:
+                sys.exit(f"draw: {pcell_name(unit)} is {bounds[1][0]} wide, placement took {unit.width}")
+
+    # rows bottom to top, channel heights after the tracks are known
+    stubs = []
+    row_of = {}
+    for index, (kind, row) in enumerate(rows):
+        for segment in row:
+            for unit in segment.units:
+                row_of[id(unit)] = index
+                for net, x, y, level in terminals(unit, cells[pcell_name(unit)] if unit.kind == "rppd" else None):
+                    stubs.append([index, net, x, y, level, unit])
+        if kind in RAILS:
+            stubs.append([index, RAILS[kind], -1.1, None, 1, None])
+
+    channels = defaultdict(lambda: defaultdict(list))
+    for index, net, x, *_ in stubs:
+        channels[index][net].append(x)
+
+    # spines: one Metal4 column a net that spans several channels
+    span = defaultdict(list)
+    for index, nets in channels.items():
+        for net in nets:
+            span[net].append(index)
+    obstacles = defaultdict(list)
+    for stub in stubs:
+        if stub[4] == 5:
+            for column in range(round(stub[2] / SPINE_PITCH) - 1, round(stub[2] / SPINE_PITCH) + 2):
+                obstacles[column].append((stub[0], stub[0]))
+    spines = {}
+    for net in sorted(span, key=lambda net: -(max(span[net]) - min(span[net]))):
+        low, high = min(span[net]), max(span[net])
+        if low == high:
+            continue
+        xs = sorted(x for index in span[net] for x in channels[index][net])
+        target = round(xs[len(xs) // 2] / SPINE_PITCH)
+        for step in range(100000):
+            column = target + (step + 1) // 2 * (1 if step % 2 else -1)
+            if all(high < taken_low or low > taken_high for taken_low, taken_high in obstacles[column]):
+                break
+        obstacles[column].append((low, high))
+        spines[net] = column * SPINE_PITCH
+        for index in span[net]:
+            channels[index][net].append(spines[net])
+
+    # tracks: left-edge packing of each channel's nets
+    track_of = {}
+    track_count = {}
+    for index, nets in channels.items():
+        ends = []
+        for net in sorted(nets, key=lambda net: min(nets[net])):
+            start = min(nets[net]) - 0.145
+            for slot, end in enumerate(ends):
+                if end + 0.45 < start:
+                    break
+            else:
+                slot = len(ends)
+                ends.append(0)
+            ends[slot] = max(nets[net]) + 0.145
+            track_of[index, net] = slot
+        track_count[index] = len(ends)
+
+    # row heights
+    top = gdstk.Cell(top_name)
+    base, track_y = {}, {}
+    y = 0.0
+    for index, (kind, row) in enumerate(rows):
+        tall = max(segment.height for segment in row)
+        if kind in RAILS:
+            base[index] = y + TIE_HEIGHT + 1.0
+            row_top = base[index] + tall + 0.7
+        else:
+            base[index] = y + 1.0
+            row_top = base[index] + tall + 4.5
+        for (channel, net), slot in track_of.items():
+            if channel == index:
+                track_y[index, net] = round(row_top + 0.5 + slot * TRACK_PITCH, 3)
+        y = row_top + 0.5 + track_count.get(index, 0) * TRACK_PITCH + 0.6
+
+    # devices, ties and wells
+    for index, (kind, row) in enumerate(rows):
+        length = sum(segment.width for segment in row)
+        tall = max(segment.height for segment in row)
+        for segment in row:
+            for unit in segment.units:
+                unit.y = base[index]
+                draw_device(top, unit, cells[pcell_name(unit)])
+        if kind in RAILS:
+            tap = cells[f"{'ptap1' if kind == 'nmos' else 'ntap1'}_{index}"]
+            top.add(gdstk.Reference(tap, (-1.6, base[index] - TIE_HEIGHT - 1.0)))
+        if kind == "pmos":
+            box(top, NWELL, -1.9, base[index] - TIE_HEIGHT - 1.3, length + 0.4, base[index] + tall + 0.8)
+
+    # stubs: Metal2 from each terminal up to its track
+    for index, net, x, _, level, unit in stubs:
+        if unit is None:
+            y = base[index] - 1.0 - TIE_HEIGHT / 2
+        else:
+            pcell = cells[pcell_name(unit)] if unit.kind == "rppd" else None
+            y = next(point[2] for point in terminals(unit, pcell) if abs(point[1] - x) < 1e-6)
+        if level == 1:
+            square(top, METAL1, x, y, 0.145)
+            square(top, VIA1, x, y, 0.095)
+        else:
+            via_stack(top, x, y, 2, level)
+        ty = track_y[index, net]
+        box(top, METAL2, x - 0.1, y - 0.145, x + 0.1, ty + 0.145)
+        square(top, VIA2, x, ty, 0.095)
+
+    # tracks and spines
+    for (index, net), ty in track_y.items():
+        xs = channels[index][net]
+        low, high = min(xs) - 0.145, max(xs) + 0.145
+        if high - low < 0.8:
+            low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
+        box(top, METAL3, low, ty - 0.1, high, ty + 0.1)
+    for net, x in spines.items():
+        ys = [track_y[index, net] for index in span[net]]
+        for ty in ys:
+            square(top, VIA3, x, ty, 0.095)
+        box(top, METAL4, x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+
+    # port labels on Metal3
+    spare_x = 0.0
+    top_y = y
+    for port in ports:
+        found = sorted((index, net) for index, net in track_y if net == port)
+        if found:
+            index, net = found[0]
+            xs = channels[index][net]
+            x, ty = (min(xs) + max(xs)) / 2, track_y[index, net]
+            x = min(xs, key=lambda value: abs(value - x))
+        else:
+            x, ty = spare_x, top_y + 1.0
+            box(top, METAL3, x - 0.5, ty - 0.1, x + 0.5, ty + 0.1)
+            spare_x += 2.0
+        box(top, METAL3_PIN, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+        top.add(gdstk.Label(port, (x, ty), layer=METAL3_PIN[0], texttype=METAL3_PIN[1]))
+
+    library = gdstk.Library(top_name + "_lib", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (low, high) = top.bounding_box()
+    print(f"draw: wrote {out}, {high[0] - low[0]:.1f} x {high[1] - low[1]:.1f} um")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="cells/agc_core.spice")
+    parser.add_argument("--cell", default="agc_core")
+    parser.add_argument("--out", default="build/gds/agc_core.gds")
+    parser.add_argument("--work", default="build/layout")
+    args = parser.parse_args(argv)
+    build(args.netlist, args.out, args.work, args.cell)
+
+
+if __name__ == "__main__":
+    main()
