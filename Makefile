@@ -32,6 +32,16 @@ main: gmid
 	$(PYTHON) scripts/plots.py law --run build/main --out doc/law_tt.png
 	$(PYTHON) scripts/plots.py step --run build/main --out doc/step_tt.png
 
+# gain core layout from its netlist and the kit's PCells, with a picture for doc/
+.PHONY: layout layout-png
+layout: build/gds/agc_core.gds
+
+build/gds/agc_core.gds: layout/*.py cells/agc_core.spice cells/agc_mult.spice cells/agc_sqcell.spice
+	$(PYTHON) -m layout.draw --out $@
+
+layout-png: build/gds/agc_core.gds
+	$(PYTHON) layout/png.py $< --out doc/core_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

@@ -24,6 +24,7 @@ class Unit:
     member: str = ""
     x: float = 0.0
     y: float = 0.0
+    row: int = 0
     params: dict = field(default_factory=dict)
 
     @property
@@ -276,10 +277,11 @@ def placement(netlist, top="agc_core"):
     ports, devices = flatten(netlist, top)
     segments = find_groups(devices)
     rows = pack_rows(segments)
-    for kind, row in rows:
+    for index, (kind, row) in enumerate(rows):
         x = 0.0
         for segment in row:
             for unit in segment.units:
+                unit.row = index
                 margin = GATE_MARGIN if unit.kind in RAILS else 1.0
                 unit.x = round(x + margin, 3)
                 x += unit.pitch
