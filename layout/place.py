@@ -7,7 +7,7 @@ from .netlist import flatten
 
 CASCODE_GATES = {"PC", "NC", "ENB"}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
-UNIT_GAP = 0.8
+UNIT_GAP = 0.0
 GATE_MARGIN = 0.7
 ROW_WIDTH = 200.0
 
@@ -42,8 +42,9 @@ class Unit:
 
     @property
     def pitch(self):
-        margin = GATE_MARGIN if self.kind in ("nmos", "pmos") else 1.0
-        return round(margin + self.width + UNIT_GAP, 3)
+        if self.kind in ("nmos", "pmos"):
+            return round(GATE_MARGIN + self.width + UNIT_GAP, 3)
+        return round(1.0 + self.width + 3.0, 3)
 
     @property
     def center(self):
@@ -56,6 +57,7 @@ class Segment:
     kind: str
     units: list
     centroid: bool = False
+    index: int = 0
 
     @property
     def width(self):
@@ -171,7 +173,8 @@ def arrange(name, kind, members, end_dummies=False):
 
 
 def find_groups(devices):
-    """Quads of the multipliers, mirror families, and single devices."""
+    """Quads of the multipliers, ratioed mirrors, and single devices with their cascodes."""
+    order = {device.name: index for index, device in enumerate(devices)}
     segments = []
     taken = set()
 
@@ -180,7 +183,7 @@ def find_groups(devices):
     for device in devices:
         if len(device.path) >= 2:
             multipliers[device.path[0]].append(device)
-    for mult, cell_devices in sorted(multipliers.items()):
+    for mult, cell_devices in multipliers.items():
         sizes = defaultdict(list)
         for device in cell_devices:
             sizes[(device.kind, device.w, device.l, device.ng)].append(device)
@@ -190,53 +193,69 @@ def find_groups(devices):
             members[device.path[1]].append(mos_unit(device, member=device.path[1]))
         segments.append(arrange(f"quad {mult}", matched[0].kind, members, end_dummies=True))
         rest = [device for device in cell_devices if device not in matched]
-        segments.append(Segment(f"quad {mult} cascodes", rest[0].kind,
-                                [mos_unit(device) for device in rest]))
+        segments.append(Segment(f"quad {mult} cascodes", rest[0].kind, [mos_unit(device) for device in rest]))
         taken.update(device.name for device in cell_devices)
 
-    # mirror families: one gate net, one finger size, split into single fingers
+    # ratioed mirrors: one gate net, one finger size, unequal unit counts, split into single fingers
     families = defaultdict(list)
     for device in devices:
         if device.name in taken or device.kind not in RAILS or device.nets["g"] in CASCODE_GATES:
             continue
-        key = (device.kind, device.nets["g"], device.l, round(um(device.w) / device.ng, 3))
-        families[key].append(device)
-    for (kind, gate, _, _), members in sorted(families.items(), key=lambda item: item[0][:2]):
-        if len(members) < 2:
+        families[(device.kind, device.nets["g"], device.l, round(um(device.w) / device.ng, 3))].append(device)
+    for (kind, gate, _, _), members in families.items():
+        if len({device.ng * device.m for device in members}) < 2:
             continue
-        units = {}
-        for device in members:
-            units[device.name] = [mos_unit(device, fingers=1) for _ in range(device.ng * device.m)]
+        units = {device.name: [mos_unit(device, fingers=1) for _ in range(device.ng * device.m)]
+                 for device in members}
         segments.append(arrange(f"mirror {gate}", kind, units))
         taken.update(device.name for device in members)
 
-    # cascodes next to the family they sit on
-    owner = {}
-    for segment in segments:
-        for unit in segment.units:
-            owner.setdefault(unit.nets["d"], segment)
-    attached = defaultdict(list)
+    # cascodes: a device whose source is a net private to it and one device below
+    uses = defaultdict(int)
     for device in devices:
-        if device.name in taken or device.kind not in RAILS:
-            continue
-        segment = owner.get(device.nets["s"])
-        if segment is not None and segment.kind == device.kind and not segment.name.startswith("quad"):
-            attached[segment.name].append(device)
-            taken.add(device.name)
-    for name, members in attached.items():
-        kind = members[0].kind
-        units = [mos_unit(device) for device in members for _ in range(device.m)]
-        segments.append(Segment(f"{name} cascodes", kind, units))
+        for role, net in device.nets.items():
+            if role != "b":
+                uses[net] += 1
+    below = {}
+    for device in devices:
+        if device.kind in RAILS and uses[device.nets["d"]] == 2:
+            below[device.nets["d"]] = device
+    cascode_of = {}
+    for device in devices:
+        lower = below.get(device.nets.get("s"))
+        if device.name not in taken and lower is not None and lower is not device and lower.kind == device.kind:
+            cascode_of[lower.name] = device
 
-    # everything else, one device at a time
+    # cascodes of a ratioed mirror beside it, in its own order
+    for segment in list(segments):
+        if not segment.name.startswith("mirror"):
+            continue
+        units = []
+        for unit in segment.units:
+            cascode = cascode_of.get(unit.device)
+            if cascode is not None and cascode.name not in taken:
+                units += [mos_unit(cascode) for _ in range(cascode.m)]
+                taken.add(cascode.name)
+        if units:
+            segments.append(Segment(f"{segment.name} cascodes", segment.kind, units))
+
+    # everything else, each device with its cascode
     for device in devices:
         if device.name in taken:
             continue
-        if device.kind in RAILS:
-            units = [mos_unit(device) for _ in range(device.m)]
-            segments.append(Segment(device.name, device.kind, units))
-        else:
+        taken.add(device.name)
+        if device.kind not in RAILS:
             segments.append(Segment(device.name, "passive", [passive_unit(device)]))
+            continue
+        units = [mos_unit(device) for _ in range(device.m)]
+        cascode = cascode_of.get(device.name)
+        if cascode is not None and cascode.name not in taken:
+            units += [mos_unit(cascode) for _ in range(cascode.m)]
+            taken.add(cascode.name)
+        segments.append(Segment(device.name, device.kind, units))
+
+    for segment in segments:
+        segment.index = min(order.get(unit.device, len(order)) for unit in segment.units)
     return segments
 
 
@@ -255,20 +274,21 @@ def passive_unit(device):
 
 
 def pack_rows(segments):
-    """Rows of one kind, tallest first, each at most ROW_WIDTH unless one segment is wider."""
+    """Rows of each kind in netlist order, so that a stage sits at one x in every row.
+
+    Each segment goes to the row of its kind that ends first, which keeps the rows of
+    both kinds advancing through the netlist at the same rate.
+    """
+    widest = max(segment.width for segment in segments)
     rows = []
     for kind in ("nmos", "pmos", "passive"):
-        mine = sorted((segment for segment in segments if segment.kind == kind),
-                      key=lambda segment: (-segment.height, segment.name))
-        limit = max([ROW_WIDTH] + [segment.width for segment in mine])
-        row = []
+        mine = sorted((segment for segment in segments if segment.kind == kind), key=lambda segment: segment.index)
+        length = sum(segment.width for segment in mine)
+        count = max(1, round(length / max(ROW_WIDTH, widest)))
+        lanes = [[] for _ in range(count)]
         for segment in mine:
-            if row and sum(item.width for item in row) + segment.width > limit:
-                rows.append((kind, row))
-                row = []
-            row.append(segment)
-        if row:
-            rows.append((kind, row))
+            min(lanes, key=lambda lane: sum(item.width for item in lane)).append(segment)
+        rows += [(kind, lane) for lane in lanes if lane]
     return rows
 
 
