@@ -14,7 +14,7 @@ from .place import RAILS, centroid_errors, placement
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1, NWELL, METAL3_PIN = (125, 0), (126, 0), (31, 0), (30, 2)
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.6
 SPINE_PITCH = 0.5
 TIE_HEIGHT = 1.0
 HERE = Path(__file__).resolve().parent

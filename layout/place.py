@@ -57,7 +57,7 @@ class Segment:
     kind: str
     units: list
     centroid: bool = False
-    index: int = 0
+    index: float = 0.0
 
     @property
     def width(self):
@@ -255,7 +255,8 @@ def find_groups(devices):
         segments.append(Segment(device.name, device.kind, units))
 
     for segment in segments:
-        segment.index = min(order.get(unit.device, len(order)) for unit in segment.units)
+        indices = [order[unit.device] for unit in segment.units if unit.device in order]
+        segment.index = sum(indices) / len(indices)
     return segments
 
 
@@ -276,8 +277,9 @@ def passive_unit(device):
 def pack_rows(segments):
     """Rows of each kind in netlist order, so that a stage sits at one x in every row.
 
-    Each segment goes to the row of its kind that ends first, which keeps the rows of
-    both kinds advancing through the netlist at the same rate.
+    The widest segments open the rows. Each other segment goes to the row of its kind
+    that ends first, which keeps the rows of both kinds advancing through the netlist
+    at about the same rate.
     """
     widest = max(segment.width for segment in segments)
     rows = []
@@ -286,10 +288,27 @@ def pack_rows(segments):
         length = sum(segment.width for segment in mine)
         count = max(1, round(length / max(ROW_WIDTH, widest)))
         lanes = [[] for _ in range(count)]
+        wide = sorted(mine, key=lambda segment: -segment.width)[:count]
+        for lane, segment in zip(lanes, wide):
+            if segment.width > ROW_WIDTH / 2:
+                lane.append(segment)
         for segment in mine:
-            min(lanes, key=lambda lane: sum(item.width for item in lane)).append(segment)
+            if not any(segment in lane for lane in lanes):
+                min(lanes, key=lambda lane: sum(item.width for item in lane)).append(segment)
+        for lane in lanes:
+            lane.sort(key=lambda segment: segment.index)
         rows += [(kind, lane) for lane in lanes if lane]
-    return rows
+    return interleave(rows)
+
+
+def interleave(rows):
+    """PMOS rows spread evenly between the NMOS rows, passives on top, for short spines."""
+    nmos = [row for row in rows if row[0] == "nmos"]
+    pmos = [row for row in rows if row[0] == "pmos"]
+    mixed = list(nmos)
+    for count, row in enumerate(pmos, 1):
+        mixed.insert(round(count * len(nmos) / (len(pmos) + 1)) + count - 1, row)
+    return mixed + [row for row in rows if row[0] == "passive"]
 
 
 def placement(netlist, top="agc_core"):
