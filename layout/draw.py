@@ -13,10 +13,14 @@ from .place import RAILS, centroid_errors, placement
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1, NWELL, METAL3_PIN = (125, 0), (126, 0), (31, 0), (30, 2)
+TOPVIA1, TOPMETAL1, NWELL, METAL1_PIN, METAL3_PIN = (125, 0), (126, 0), (31, 0), (8, 2), (30, 2)
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.5
 TIE_HEIGHT = 1.0
+TIE_STUB_X = -1.1
+TRACK_SPACE = 0.3
+MIN_TRACK = 0.8
+TIES = {"nmos": "ptap1", "pmos": "ntap1"}
 HERE = Path(__file__).resolve().parent
 
 
@@ -79,7 +83,7 @@ def terminals(unit, pcell):
         points.append((unit.nets["g"], x - 0.35, y + unit.height + 0.34, 1))
         return points
     if unit.kind == "rppd":
-        pins = sorted((polygon.bounding_box() for polygon in pcell.polygons if (polygon.layer, polygon.datatype) == (8, 2)),
+        pins = sorted((polygon.bounding_box() for polygon in pcell.polygons if (polygon.layer, polygon.datatype) == METAL1_PIN),
                       key=lambda bounds: bounds[0][0])
         return [(unit.nets[role], x + (low[0] + high[0]) / 2, y + (low[1] + high[1]) / 2, 1)
                 for role, (low, high) in zip(("p", "n"), (pins[0], pins[-1]))]
@@ -106,96 +110,98 @@ def draw_device(top, unit, pcell):
         box(top, TOPVIA1, x + side - 1.46, y + side + 2.4, x + side - 1.04, y + side + 2.82)
 
 
-def build(netlist, out, work, top_name="agc_core"):
-    ports, devices, rows = placement(netlist, top_name)
-    errors = centroid_errors([segment for _, row in rows for segment in row])
-    if errors:
-        sys.exit("draw: centroid off: " + "; ".join(errors))
-    print(f"draw: {len(devices)} devices in {sum(len(s.units) for _, r in rows for s in r)} units, {len(rows)} rows")
-
-    # kit cells
-    units = [unit for _, row in rows for segment in row for unit in segment.units]
+def request_cells(rows):
+    """One PCell variant for each unit size, and a tie strip under each MOS row."""
     requests = {}
-    for unit in units:
-        requests.setdefault(pcell_name(unit), {"name": pcell_name(unit), "pcell": unit.kind,
-                                               "params": pcell_params(unit)})
-    widths = {kind: max(sum(segment.width for segment in row) for k, row in rows if k == kind)
-              for kind, _ in rows}
+    for _, row in rows:
+        for segment in row:
+            for unit in segment.units:
+                requests.setdefault(pcell_name(unit), {"name": pcell_name(unit), "pcell": unit.kind,
+                                                       "params": pcell_params(unit)})
     for index, (kind, row) in enumerate(rows):
         if kind in RAILS:
             length = sum(segment.width for segment in row) + 1.6
-            tap = "ptap1" if kind == "nmos" else "ntap1"
-            requests[f"{tap}_{index}"] = {"name": f"{tap}_{index}", "pcell": tap,
-                                          "params": {"w": f"{length:.2f}u", "l": f"{TIE_HEIGHT:g}u"}}
-    cells = make_pcells(list(requests.values()), Path(work))
-    for unit in units:
-        if unit.kind in RAILS:
-            bounds = cells[pcell_name(unit)].bounding_box()
-            expected = unit.x + unit.width
-            if unit.kind == "nmos" and abs(bounds[1][0] - unit.width) > 1e-3:
-                sys.exit(f"draw: {pcell_name(unit)} is {bounds[1][0]} wide, placement took {unit.width}")
+            requests[tie_name(rows, index)] = {"name": tie_name(rows, index), "pcell": TIES[kind],
+                                               "params": {"w": f"{length:.2f}u", "l": f"{TIE_HEIGHT:g}u"}}
+    return list(requests.values())
 
-    # rows bottom to top, channel heights after the tracks are known
+
+def tie_name(rows, index):
+    return f"{TIES[rows[index][0]]}_row{index}"
+
+
+def check_cells(rows, cells):
+    """The placement's widths against the active area that the kit drew."""
+    for _, row in rows:
+        for unit in (unit for segment in row for unit in segment.units if unit.kind in RAILS):
+            cell = cells[pcell_name(unit)]
+            active = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == ACTIV]
+            right = max(high[0] for _, high in active)
+            contacts = sum(1 for polygon in cell.polygons if (polygon.layer, polygon.datatype) == CONT)
+            if abs(right - unit.width) > 1e-3 or contacts < unit.ng + 1:
+                sys.exit(f"draw: {cell.name} is {right} wide with {contacts} contacts, placement took {unit.width}")
+
+
+def route(rows, cells):
+    """Stubs, spines and track slots: the wiring in x, before the rows get their y."""
     stubs = []
-    row_of = {}
     for index, (kind, row) in enumerate(rows):
-        for segment in row:
-            for unit in segment.units:
-                row_of[id(unit)] = index
-                for net, x, y, level in terminals(unit, cells[pcell_name(unit)] if unit.kind == "rppd" else None):
-                    stubs.append([index, net, x, y, level, unit])
+        for unit in (unit for segment in row for unit in segment.units):
+            for number, (net, x, _, _) in enumerate(terminals(unit, cells[pcell_name(unit)])):
+                stubs.append((index, net, x, unit, number))
         if kind in RAILS:
-            stubs.append([index, RAILS[kind], -1.1, None, 1, None])
-
+            stubs.append((index, RAILS[kind], TIE_STUB_X, None, 0))
     channels = defaultdict(lambda: defaultdict(list))
-    for index, net, x, *_ in stubs:
+    for index, net, x, _, _ in stubs:
         channels[index][net].append(x)
 
-    # spines: one Metal4 column a net that spans several channels
+    # spines: one Metal4 column for each net that spans several channels, clear of the MIM landings
     span = defaultdict(list)
     for index, nets in channels.items():
         for net in nets:
             span[net].append(index)
-    obstacles = defaultdict(list)
-    for stub in stubs:
-        if stub[4] == 5:
-            for column in range(round(stub[2] / SPINE_PITCH) - 1, round(stub[2] / SPINE_PITCH) + 2):
-                obstacles[column].append((stub[0], stub[0]))
+    taken = defaultdict(list)
+    for index, net, x, unit, number in stubs:
+        if unit is not None and terminals(unit, cells[pcell_name(unit)])[number][3] == 5:
+            for column in range(round(x / SPINE_PITCH) - 1, round(x / SPINE_PITCH) + 2):
+                taken[column].append((index, index))
     spines = {}
-    for net in sorted(span, key=lambda net: -(max(span[net]) - min(span[net]))):
+    for net in sorted(span, key=lambda net: (min(span[net]) - max(span[net]), net)):
         low, high = min(span[net]), max(span[net])
         if low == high:
             continue
         xs = sorted(x for index in span[net] for x in channels[index][net])
         target = round(xs[len(xs) // 2] / SPINE_PITCH)
-        for step in range(100000):
+        for step in range(len(xs) + 100000):
             column = target + (step + 1) // 2 * (1 if step % 2 else -1)
-            if all(high < taken_low or low > taken_high for taken_low, taken_high in obstacles[column]):
+            if all(high < other_low or low > other_high for other_low, other_high in taken[column]):
                 break
-        obstacles[column].append((low, high))
+        taken[column].append((low, high))
         spines[net] = column * SPINE_PITCH
         for index in span[net]:
             channels[index][net].append(spines[net])
 
-    # tracks: left-edge packing of each channel's nets
-    track_of = {}
-    track_count = {}
+    # tracks: left-edge packing of each channel, every piece at least Metal3's minimum area
+    slots = {}
     for index, nets in channels.items():
+        pieces = {}
+        for net, xs in nets.items():
+            low, high = min(xs) - 0.145, max(xs) + 0.145
+            grow = max(0.0, MIN_TRACK - (high - low)) / 2
+            pieces[net] = (low - grow, high + grow)
         ends = []
-        for net in sorted(nets, key=lambda net: min(nets[net])):
-            start = min(nets[net]) - 0.145
-            for slot, end in enumerate(ends):
-                if end + 0.45 < start:
-                    break
-            else:
-                slot = len(ends)
-                ends.append(0)
-            ends[slot] = max(nets[net]) + 0.145
-            track_of[index, net] = slot
-        track_count[index] = len(ends)
+        for net in sorted(pieces, key=lambda net: pieces[net]):
+            low, high = pieces[net]
+            slot = next((slot for slot, end in enumerate(ends) if end + TRACK_SPACE <= low), len(ends))
+            if slot == len(ends):
+                ends.append(high)
+            ends[slot] = high
+            slots[index, net] = (slot, low, high)
+    return stubs, spines, span, slots
 
-    # row heights
-    top = gdstk.Cell(top_name)
+
+def stack_rows(rows, slots):
+    """y of each row's devices and of each track of the channel above it."""
     base, track_y = {}, {}
     y = 0.0
     for index, (kind, row) in enumerate(rows):
@@ -206,70 +212,77 @@ def build(netlist, out, work, top_name="agc_core"):
         else:
             base[index] = y + 1.0
             row_top = base[index] + tall + 4.5
-        for (channel, net), slot in track_of.items():
+        count = 0
+        for (channel, net), (slot, _, _) in slots.items():
             if channel == index:
                 track_y[index, net] = round(row_top + 0.5 + slot * TRACK_PITCH, 3)
-        y = row_top + 0.5 + track_count.get(index, 0) * TRACK_PITCH + 0.6
+                count = max(count, slot + 1)
+        y = row_top + 0.5 + count * TRACK_PITCH + 0.6
+    return base, track_y, y
+
+
+def build(netlist, out, work, top_name="agc_core"):
+    ports, devices, rows = placement(netlist, top_name)
+    errors = centroid_errors([segment for _, row in rows for segment in row])
+    if errors:
+        sys.exit("draw: centroid off: " + "; ".join(errors))
+    print(f"draw: {len(devices)} devices in {sum(len(s.units) for _, r in rows for s in r)} units, {len(rows)} rows")
+    cells = make_pcells(request_cells(rows), Path(work))
+    check_cells(rows, cells)
+    stubs, spines, span, slots = route(rows, cells)
+    base, track_y, height = stack_rows(rows, slots)
+    top = gdstk.Cell(top_name)
 
     # devices, ties and wells
     for index, (kind, row) in enumerate(rows):
         length = sum(segment.width for segment in row)
         tall = max(segment.height for segment in row)
-        for segment in row:
-            for unit in segment.units:
-                unit.y = base[index]
-                draw_device(top, unit, cells[pcell_name(unit)])
+        for unit in (unit for segment in row for unit in segment.units):
+            unit.y = base[index]
+            draw_device(top, unit, cells[pcell_name(unit)])
         if kind in RAILS:
-            tap = cells[f"{'ptap1' if kind == 'nmos' else 'ntap1'}_{index}"]
-            top.add(gdstk.Reference(tap, (-1.6, base[index] - TIE_HEIGHT - 1.0)))
+            top.add(gdstk.Reference(cells[tie_name(rows, index)], (TIE_STUB_X - 0.5, base[index] - TIE_HEIGHT - 1.0)))
         if kind == "pmos":
-            box(top, NWELL, -1.9, base[index] - TIE_HEIGHT - 1.3, length + 0.4, base[index] + tall + 0.8)
+            box(top, NWELL, TIE_STUB_X - 0.8, base[index] - TIE_HEIGHT - 1.3, length + 0.4, base[index] + tall + 0.8)
 
     # stubs: Metal2 from each terminal up to its track
-    for index, net, x, _, level, unit in stubs:
+    for index, net, x, unit, number in stubs:
         if unit is None:
-            y = base[index] - 1.0 - TIE_HEIGHT / 2
+            y, level = base[index] - 1.0 - TIE_HEIGHT / 2, 1
         else:
-            pcell = cells[pcell_name(unit)] if unit.kind == "rppd" else None
-            y = next(point[2] for point in terminals(unit, pcell) if abs(point[1] - x) < 1e-6)
+            _, _, y, level = terminals(unit, cells[pcell_name(unit)])[number]
         if level == 1:
             square(top, METAL1, x, y, 0.145)
             square(top, VIA1, x, y, 0.095)
         else:
             via_stack(top, x, y, 2, level)
-        ty = track_y[index, net]
-        box(top, METAL2, x - 0.1, y - 0.145, x + 0.1, ty + 0.145)
-        square(top, VIA2, x, ty, 0.095)
+        box(top, METAL2, x - 0.1, y - 0.145, x + 0.1, track_y[index, net] + 0.145)
+        square(top, VIA2, x, track_y[index, net], 0.095)
 
     # tracks and spines
-    for (index, net), ty in track_y.items():
-        xs = channels[index][net]
-        low, high = min(xs) - 0.145, max(xs) + 0.145
-        if high - low < 0.8:
-            low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
-        box(top, METAL3, low, ty - 0.1, high, ty + 0.1)
+    for (index, net), (_, low, high) in slots.items():
+        box(top, METAL3, low, track_y[index, net] - 0.1, high, track_y[index, net] + 0.1)
     for net, x in spines.items():
         ys = [track_y[index, net] for index in span[net]]
-        for ty in ys:
-            square(top, VIA3, x, ty, 0.095)
+        for y in ys:
+            square(top, VIA3, x, y, 0.095)
         box(top, METAL4, x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
 
-    # port labels on Metal3
+    # port labels on Metal3, on a stub's via or on a piece of their own for ports that nothing uses
     spare_x = 0.0
-    top_y = y
     for port in ports:
-        found = sorted((index, net) for index, net in track_y if net == port)
+        found = sorted(index for index, net in track_y if net == port)
         if found:
-            index, net = found[0]
-            xs = channels[index][net]
-            x, ty = (min(xs) + max(xs)) / 2, track_y[index, net]
-            x = min(xs, key=lambda value: abs(value - x))
+            index = found[0]
+            _, low, high = slots[index, port]
+            xs = [x for channel, net, x, _, _ in stubs if (channel, net) == (index, port)]
+            x, y = min(xs, key=lambda value: abs(value - (low + high) / 2)), track_y[index, port]
         else:
-            x, ty = spare_x, top_y + 1.0
-            box(top, METAL3, x - 0.5, ty - 0.1, x + 0.5, ty + 0.1)
+            x, y = spare_x, height + 1.0
+            box(top, METAL3, x - 0.5, y - 0.1, x + 0.5, y + 0.1)
             spare_x += 2.0
-        box(top, METAL3_PIN, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
-        top.add(gdstk.Label(port, (x, ty), layer=METAL3_PIN[0], texttype=METAL3_PIN[1]))
+        box(top, METAL3_PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.add(gdstk.Label(port, (x, y), layer=METAL3_PIN[0], texttype=METAL3_PIN[1]))
 
     library = gdstk.Library(top_name + "_lib", unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))

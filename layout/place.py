@@ -1,4 +1,5 @@
 """Placement of the gain core: quads, interdigitated mirrors and rows"""
+import math
 from collections import defaultdict
 from itertools import combinations
 from dataclasses import dataclass, field
@@ -265,11 +266,13 @@ def passive_unit(device):
         side_w, side_l = um(device.w), um(device.l)
         params = {"w": side_w, "l": side_l, "width": side_w, "height": side_l}
     else:
-        # each bend adds a bar of 2 w + ps to the length that LVS sees
-        bends, space = 5, 0.18
-        stripe = round((um(device.l) - bends * (2 * um(device.w) + space)) / (bends + 1), 2)
-        params = {"w": um(device.w), "l": stripe, "b": bends,
-                  "width": round((bends + 1) * (um(device.w) + 0.18) + 0.5, 3), "height": stripe + 1.0}
+        # stripes of at most 25 um; each bend adds a bar of 2 w + ps to the length
+        # that LVS sees, so the stripes are shortened by as much
+        width, length, space = um(device.w), um(device.l), 0.18
+        bends = max(0, math.ceil(length / 25.0) - 1)
+        stripe = round((length - bends * (2 * width + space)) / (bends + 1), 2)
+        params = {"w": width, "l": stripe, "b": bends,
+                  "width": round((bends + 1) * (width + space) + 0.5, 3), "height": stripe + 1.0}
     return Unit(device.name, device.kind, um(device.w), um(device.l), 1, dict(device.nets), member=device.name,
                 params=params)
 
