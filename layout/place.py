@@ -11,6 +11,7 @@ RAILS = {"nmos": "VSS", "pmos": "VDD"}
 UNIT_GAP = 0.0
 GATE_MARGIN = 0.7
 ROW_WIDTH = 200.0
+TALLEST_FINGER = 4.0
 
 
 @dataclass
@@ -77,6 +78,23 @@ def mos_unit(device, fingers=None, member=""):
     ng = device.ng if fingers is None else fingers
     w = um(device.w) if fingers is None else round(um(device.w) / device.ng * fingers, 3)
     return Unit(device.name, device.kind, w, um(device.l), ng, dict(device.nets), member=member or device.name)
+
+
+def parallel_units(device):
+    """The m copies of a device, a tall one cut into equal parallel parts on the 10 nm grid.
+
+    LVS merges the parts again, and short parts keep the rows low.
+    """
+    finger = um(device.w) / device.ng
+    parts = max(1, math.ceil(finger / TALLEST_FINGER - 1e-9))
+    while round(um(device.w) * 100) % parts:
+        parts += 1
+    units = []
+    for _ in range(device.m * parts):
+        unit = mos_unit(device)
+        unit.w = round(unit.w / parts, 3)
+        units.append(unit)
+    return units
 
 
 def dummy_like(unit):
@@ -235,7 +253,7 @@ def find_groups(devices):
         for unit in segment.units:
             cascode = cascode_of.get(unit.device)
             if cascode is not None and cascode.name not in taken:
-                units += [mos_unit(cascode) for _ in range(cascode.m)]
+                units += parallel_units(cascode)
                 taken.add(cascode.name)
         if units:
             segments.append(Segment(f"{segment.name} cascodes", segment.kind, units))
@@ -248,10 +266,10 @@ def find_groups(devices):
         if device.kind not in RAILS:
             segments.append(Segment(device.name, "passive", [passive_unit(device)]))
             continue
-        units = [mos_unit(device) for _ in range(device.m)]
+        units = parallel_units(device)
         cascode = cascode_of.get(device.name)
         if cascode is not None and cascode.name not in taken:
-            units += [mos_unit(cascode) for _ in range(cascode.m)]
+            units += parallel_units(cascode)
             taken.add(cascode.name)
         segments.append(Segment(device.name, device.kind, units))
 
