@@ -1,6 +1,7 @@
 """Gain core layout: kit PCells in rows, one Metal3 track a net over each row"""
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -18,6 +19,7 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 0.5
 TIE_HEIGHT = 1.0
 TIE_STUB_X = -1.1
+RESISTOR_LIFT = 0.5
 TRACK_SPACE = 0.3
 MIN_TRACK = 0.8
 TIES = {"nmos": "ptap1", "pmos": "ntap1"}
@@ -87,8 +89,14 @@ def terminals(unit, pcell):
                       key=lambda bounds: bounds[0][0])
         return [(unit.nets[role], x + (low[0] + high[0]) / 2, y + (low[1] + high[1]) / 2, 1)
                 for role, (low, high) in zip(("p", "n"), (pins[0], pins[-1]))]
-    side = unit.params["l"]
-    return [(unit.nets["n"], x + 0.2, y + side + 2.4, 5), (unit.nets["p"], x + unit.width - 0.6, y + side + 3.4, 5)]
+    raise ValueError(f"{unit.device}: no terminals for {unit.kind}")
+
+
+def landings(cap):
+    """(net, lowest x, highest x, y) where a Metal4 spine may land on a MIM plate through Via4."""
+    x, y, side = cap.x, cap.y, cap.params["l"]
+    return [(cap.nets["n"], x - 0.45, x + side / 2 - 0.75, y + side + 2.4),
+            (cap.nets["p"], x + side / 2 + 0.55, x + side - 0.35, y + side + 2.0)]
 
 
 def draw_device(top, unit, pcell):
@@ -103,21 +111,21 @@ def draw_device(top, unit, pcell):
         return
     if unit.kind == "cmim":
         side = unit.params["l"]
-        # bottom plate up to a Metal5 landing, top plate over to a Metal5 island
-        box(top, METAL5, x - 0.6, y + side, x + 1.0, y + side + 3.0)
-        box(top, TOPMETAL1, x + side - 2.5, y + side - 1.0, x + side + 0.04, y + side + 4.0)
-        box(top, METAL5, x + side - 2.3, y + side + 1.4, x + side - 0.2, y + side + 3.8)
-        box(top, TOPVIA1, x + side - 1.46, y + side + 2.4, x + side - 1.04, y + side + 2.82)
+        # bottom plate up to a Metal5 landing, top plate over to a Metal5 island beside it
+        box(top, METAL5, x - 0.6, y + side, x + side / 2 - 0.6, y + side + 3.0)
+        box(top, TOPMETAL1, x + side / 2 + 0.2, y + side - 1.0, x + side + 0.04, y + side + 4.0)
+        box(top, METAL5, x + side / 2 + 0.4, y + side + 1.4, x + side - 0.2, y + side + 3.8)
+        middle = x + side * 0.75
+        box(top, TOPVIA1, middle - 0.21, y + side + 2.9, middle + 0.21, y + side + 3.32)
 
 
-def request_cells(rows):
+def request_cells(rows, caps):
     """One PCell variant for each unit size, and a tie strip under each MOS row."""
     requests = {}
     for _, row in rows:
-        for segment in row:
-            for unit in segment.units:
-                requests.setdefault(pcell_name(unit), {"name": pcell_name(unit), "pcell": unit.kind,
-                                                       "params": pcell_params(unit)})
+        for unit in [unit for segment in row for unit in segment.units] + caps:
+            requests.setdefault(pcell_name(unit), {"name": pcell_name(unit), "pcell": unit.kind,
+                                                   "params": pcell_params(unit)})
     for index, (kind, row) in enumerate(rows):
         if kind in RAILS:
             length = sum(segment.width for segment in row) + 1.6
@@ -142,7 +150,7 @@ def check_cells(rows, cells):
                 sys.exit(f"draw: {cell.name} is {right} wide with {contacts} contacts, placement took {unit.width}")
 
 
-def route(rows, cells):
+def route(rows, cells, caps):
     """Stubs, spines and track slots: the wiring in x, before the rows get their y."""
     stubs = []
     for index, (kind, row) in enumerate(rows):
@@ -155,16 +163,12 @@ def route(rows, cells):
     for index, net, x, _, _ in stubs:
         channels[index][net].append(x)
 
-    # spines: one Metal4 column for each net that spans several channels, clear of the MIM landings
+    # spines: one Metal4 column for each net that spans several channels
     span = defaultdict(list)
     for index, nets in channels.items():
         for net in nets:
             span[net].append(index)
     taken = defaultdict(list)
-    for index, net, x, unit, number in stubs:
-        if unit is not None and terminals(unit, cells[pcell_name(unit)])[number][3] == 5:
-            for column in range(round(x / SPINE_PITCH) - 1, round(x / SPINE_PITCH) + 2):
-                taken[column].append((index, index))
     spines = {}
     for net in sorted(span, key=lambda net: (min(span[net]) - max(span[net]), net)):
         low, high = min(span[net]), max(span[net])
@@ -180,6 +184,23 @@ def route(rows, cells):
         spines[net] = column * SPINE_PITCH
         for index in span[net]:
             channels[index][net].append(spines[net])
+
+    # a spine from each MIM landing down to the highest track of its net
+    landed = []
+    for cap in caps:
+        for number, (net, low_x, high_x, _) in enumerate(landings(cap)):
+            if net not in span:
+                sys.exit(f"draw: {cap.device} plate {net} has no track to land on")
+            channel, middle = max(span[net]), (low_x + high_x) / 2
+            columns = sorted(range(math.ceil(low_x / SPINE_PITCH), math.floor(high_x / SPINE_PITCH) + 1),
+                             key=lambda column: abs(column * SPINE_PITCH - middle))
+            column = next((column for column in columns
+                           if all(other_high < channel for _, other_high in taken[column])), None)
+            if column is None:
+                sys.exit(f"draw: no free column under {cap.device} for {net}")
+            taken[column].append((channel, len(rows)))
+            landed.append((net, column * SPINE_PITCH, channel, cap, number))
+            channels[channel][net].append(column * SPINE_PITCH)
 
     # tracks: left-edge packing of each channel, every piece at least Metal3's minimum area
     slots = {}
@@ -197,7 +218,7 @@ def route(rows, cells):
                 ends.append(high)
             ends[slot] = high
             slots[index, net] = (slot, low, high)
-    return stubs, spines, span, slots
+    return stubs, spines, span, slots, landed
 
 
 def stack_rows(rows, slots):
@@ -222,14 +243,14 @@ def stack_rows(rows, slots):
 
 
 def build(netlist, out, work, top_name="agc_core"):
-    ports, devices, rows = placement(netlist, top_name)
+    ports, devices, rows, caps = placement(netlist, top_name)
     errors = centroid_errors([segment for _, row in rows for segment in row])
     if errors:
         sys.exit("draw: centroid off: " + "; ".join(errors))
     print(f"draw: {len(devices)} devices in {sum(len(s.units) for _, r in rows for s in r)} units, {len(rows)} rows")
-    cells = make_pcells(request_cells(rows), Path(work))
+    cells = make_pcells(request_cells(rows, caps), Path(work))
     check_cells(rows, cells)
-    stubs, spines, span, slots = route(rows, cells)
+    stubs, spines, span, slots, landed = route(rows, cells, caps)
     base, track_y, height = stack_rows(rows, slots)
     top = gdstk.Cell(top_name)
 
@@ -238,12 +259,22 @@ def build(netlist, out, work, top_name="agc_core"):
         length = sum(segment.width for segment in row)
         tall = max(segment.height for segment in row)
         for unit in (unit for segment in row for unit in segment.units):
-            unit.y = base[index]
+            unit.y = base[index] + (RESISTOR_LIFT if unit.kind == "rppd" else 0.0)
             draw_device(top, unit, cells[pcell_name(unit)])
         if kind in RAILS:
             top.add(gdstk.Reference(cells[tie_name(rows, index)], (TIE_STUB_X - 0.5, base[index] - TIE_HEIGHT - 1.0)))
         if kind == "pmos":
             box(top, NWELL, TIE_STUB_X - 0.8, base[index] - TIE_HEIGHT - 1.3, length + 0.4, base[index] + tall + 0.8)
+
+    # capacitors over the top rows, landings just under the top edge
+    for cap in caps:
+        cap.y = round(height - cap.params["l"] - 4.0, 3)
+        draw_device(top, cap, cells[pcell_name(cap)])
+    for net, x, channel, cap, number in landed:
+        y = landings(cap)[number][3]
+        square(top, VIA3, x, track_y[channel, net], 0.095)
+        square(top, VIA4, x, y, 0.095)
+        box(top, METAL4, x - 0.1, track_y[channel, net] - 0.145, x + 0.1, y + 0.145)
 
     # stubs: Metal2 from each terminal up to its track
     for index, net, x, unit, number in stubs:

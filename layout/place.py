@@ -12,6 +12,8 @@ UNIT_GAP = 0.0
 GATE_MARGIN = 0.7
 ROW_WIDTH = 200.0
 TALLEST_FINGER = 4.0
+RESISTOR_STRIPE = 4.0
+CAP_GAP = 4.0
 
 
 @dataclass
@@ -264,7 +266,8 @@ def find_groups(devices):
             continue
         taken.add(device.name)
         if device.kind not in RAILS:
-            segments.append(Segment(device.name, "passive", [passive_unit(device)]))
+            kind = "cap" if device.kind == "cmim" else "nmos"
+            segments.append(Segment(device.name, kind, [passive_unit(device)]))
             continue
         units = parallel_units(device)
         cascode = cascode_of.get(device.name)
@@ -284,10 +287,11 @@ def passive_unit(device):
         side_w, side_l = um(device.w), um(device.l)
         params = {"w": side_w, "l": side_l, "width": side_w, "height": side_l}
     else:
-        # stripes of at most 25 um; each bend adds a bar of 2 w + ps to the length
-        # that LVS sees, so the stripes are shortened by as much
+        # stripes as low as an NMOS row, an odd count of bends keeps both ends at the
+        # bottom; each bend adds a bar of 2 w + ps to the length that LVS sees, so the
+        # stripes are shortened by as much
         width, length, space = um(device.w), um(device.l), 0.18
-        bends = max(0, math.ceil(length / 25.0) - 1)
+        bends = max(1, math.ceil(length / RESISTOR_STRIPE) - 1) | 1
         stripe = round((length - bends * (2 * width + space)) / (bends + 1), 2)
         params = {"w": width, "l": stripe, "b": bends,
                   "width": round((bends + 1) * (width + space) + 0.5, 3), "height": stripe + 1.0}
@@ -304,7 +308,7 @@ def pack_rows(segments):
     """
     widest = max(segment.width for segment in segments)
     rows = []
-    for kind in ("nmos", "pmos", "passive"):
+    for kind in ("nmos", "pmos"):
         mine = sorted((segment for segment in segments if segment.kind == kind), key=lambda segment: segment.index)
         length = sum(segment.width for segment in mine)
         count = max(1, round(length / max(ROW_WIDTH, widest)))
@@ -323,20 +327,24 @@ def pack_rows(segments):
 
 
 def interleave(rows):
-    """PMOS rows spread evenly between the NMOS rows, passives on top, for short spines."""
+    """PMOS rows spread evenly between the NMOS rows, for short spines."""
     nmos = [row for row in rows if row[0] == "nmos"]
     pmos = [row for row in rows if row[0] == "pmos"]
     mixed = list(nmos)
     for count, row in enumerate(pmos, 1):
         mixed.insert(round(count * len(nmos) / (len(pmos) + 1)) + count - 1, row)
-    return mixed + [row for row in rows if row[0] == "passive"]
+    return mixed
 
 
 def placement(netlist, top="agc_core"):
-    """Segments in rows with x of every unit, y of the rows left to the drawing."""
+    """Segments in rows with x of every unit, and the MIM capacitors that go over the rows.
+
+    The y of the rows and the capacitors is left to the drawing.
+    """
     ports, devices = flatten(netlist, top)
     segments = find_groups(devices)
     rows = pack_rows(segments)
+    caps = [segment.units[0] for segment in segments if segment.kind == "cap"]
     for index, (kind, row) in enumerate(rows):
         x = 0.0
         for segment in row:
@@ -345,7 +353,13 @@ def placement(netlist, top="agc_core"):
                 margin = GATE_MARGIN if unit.kind in RAILS else 1.0
                 unit.x = round(x + margin, 3)
                 x += unit.pitch
-    return ports, devices, rows
+
+    # capacitors side by side from the right end of the widest row
+    right = max(sum(segment.width for segment in row) for _, row in rows)
+    for cap in caps:
+        cap.x = round(right - cap.width - 1.0, 3)
+        right = cap.x - CAP_GAP
+    return ports, devices, rows, caps
 
 
 def centroid_errors(segments, tolerance=1e-3):

@@ -58,9 +58,9 @@ def ratioed_mirrors(devices, units):
 
 def test_every_device_is_placed_at_its_size(placed):
     print("checking the placed width of every device against the netlist")
-    _, devices, rows = placed
+    _, devices, rows, caps = placed
     drawn = defaultdict(float)
-    for unit in units_of(rows):
+    for unit in units_of(rows) + caps:
         drawn[unit.device] += unit.w
     for device in devices:
         expected = round(device.w * 1e6 * device.m, 3) if device.kind != "cmim" else round(device.w * 1e6, 3)
@@ -69,7 +69,7 @@ def test_every_device_is_placed_at_its_size(placed):
 
 def test_quads_share_their_centroid(placed):
     print("checking the centroid of each squaring cell in each multiplier")
-    _, devices, rows = placed
+    _, devices, rows, caps = placed
     found = quads(devices, units_of(rows))
     assert len(found) == 4
     for multiplier, units in found.items():
@@ -81,7 +81,7 @@ def test_quads_share_their_centroid(placed):
 
 def test_ratioed_mirrors_share_their_centroid(placed):
     print("checking the centroid of each member of the ratioed mirrors")
-    _, devices, rows = placed
+    _, devices, rows, caps = placed
     found = ratioed_mirrors(devices, units_of(rows))
     ratios = {round(max(counts.values()) / min(counts.values()), 3) for _, counts in found.values()}
     assert {1.333, 2.0, 4.0} <= ratios
@@ -94,7 +94,7 @@ def test_ratioed_mirrors_share_their_centroid(placed):
 
 def test_a_displaced_unit_is_caught(placed):
     print("moving one unit of a quad and of the IREF copies")
-    _, devices, rows = placed
+    _, devices, rows, caps = placed
     units = units_of(rows)
     quad = next(iter(quads(devices, units).values()))
     mirror, _ = ratioed_mirrors(devices, units)["PR"]
