@@ -35,16 +35,6 @@ def square(cell, layer, x, y, half):
     box(cell, layer, x - half, y - half, x + half, y + half)
 
 
-def via_stack(cell, x, y, low, high):
-    """Vias from metal low up to metal high (1 is Metal1), with landing pads of minimum area."""
-    metals = {2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
-    vias = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
-    for level in range(low, high):
-        square(cell, vias[level], x, y, 0.095)
-        if level > low:
-            square(cell, metals[level], x, y, 0.2)
-
-
 def pcell_name(unit):
     if unit.kind in RAILS:
         return f"{unit.kind}_w{unit.w:g}_l{unit.l:g}_ng{unit.ng}".replace(".", "p")
@@ -76,47 +66,47 @@ def make_pcells(requests, folder):
 
 
 def terminals(unit, pcell):
-    """(net, x, y, level) of each terminal: a landing point on Metal1 or, for a MIM, Metal5."""
+    """(net, x, y) of each terminal's landing point on Metal1."""
     x, y = unit.x, unit.y
     if unit.kind in RAILS:
         pitch = unit.l + 0.38
-        points = [(unit.nets["s" if column % 2 == 0 else "d"], x + 0.15 + column * pitch, y + unit.height / 2, 1)
+        points = [(unit.nets["s" if column % 2 == 0 else "d"], x + 0.15 + column * pitch, y + unit.height / 2)
                   for column in range(unit.ng + 1)]
-        points.append((unit.nets["g"], x - 0.35, y + unit.height + 0.34, 1))
+        points.append((unit.nets["g"], x - 0.35, y + unit.height + 0.34))
         return points
     if unit.kind == "rppd":
-        pins = sorted((polygon.bounding_box() for polygon in pcell.polygons if (polygon.layer, polygon.datatype) == METAL1_PIN),
-                      key=lambda bounds: bounds[0][0])
-        return [(unit.nets[role], x + (low[0] + high[0]) / 2, y + (low[1] + high[1]) / 2, 1)
+        pins = sorted((polygon.bounding_box() for polygon in pcell.polygons
+                       if (polygon.layer, polygon.datatype) == METAL1_PIN), key=lambda bounds: bounds[0][0])
+        return [(unit.nets[role], x + (low[0] + high[0]) / 2, y + (low[1] + high[1]) / 2)
                 for role, (low, high) in zip(("p", "n"), (pins[0], pins[-1]))]
     raise ValueError(f"{unit.device}: no terminals for {unit.kind}")
 
 
 def landings(cap):
     """(net, lowest x, highest x, y) where a Metal4 spine may land on a MIM plate through Via4."""
-    x, y, side = cap.x, cap.y, cap.params["l"]
-    return [(cap.nets["n"], x - 0.45, x + side / 2 - 0.75, y + side + 2.4),
-            (cap.nets["p"], x + side / 2 + 0.55, x + side - 0.35, y + side + 2.0)]
+    x, y, wide, tall = cap.x, cap.y, cap.params["w"], cap.params["l"]
+    return [(cap.nets["n"], x - 0.45, x + wide / 2 - 0.75, y + tall + 2.4),
+            (cap.nets["p"], x + wide / 2 + 0.55, x + wide - 0.35, y + tall + 2.0)]
 
 
 def draw_device(top, unit, pcell):
     top.add(gdstk.Reference(pcell, (unit.x, unit.y)))
     x, y, h = unit.x, unit.y, unit.height
     if unit.kind in RAILS:
-        # gate bar over the finger ends, contact on its left
+        # join the fingers with a poly bar, contact on its left
         right = x + unit.ng * (unit.l + 0.38) - 0.04
         box(top, GATPOLY, x - 0.5, y + h + 0.14, right, y + h + 0.54)
         square(top, CONT, x - 0.35, y + h + 0.34, 0.08)
         box(top, METAL1, x - 0.495, y + h + 0.195, x - 0.205, y + h + 0.515)
         return
     if unit.kind == "cmim":
-        side = unit.params["l"]
-        # bottom plate up to a Metal5 landing, top plate over to a Metal5 island beside it
-        box(top, METAL5, x - 0.6, y + side, x + side / 2 - 0.6, y + side + 3.0)
-        box(top, TOPMETAL1, x + side / 2 + 0.2, y + side - 1.0, x + side + 0.04, y + side + 4.0)
-        box(top, METAL5, x + side / 2 + 0.4, y + side + 1.4, x + side - 0.2, y + side + 3.8)
-        middle = x + side * 0.75
-        box(top, TOPVIA1, middle - 0.21, y + side + 2.9, middle + 0.21, y + side + 3.32)
+        wide, tall = unit.params["w"], unit.params["l"]
+        # bring the bottom plate up to a Metal5 landing, the top plate over to an island
+        box(top, METAL5, x - 0.6, y + tall, x + wide / 2 - 0.6, y + tall + 3.0)
+        box(top, TOPMETAL1, x + wide / 2 + 0.2, y + tall - 1.0, x + wide + 0.04, y + tall + 4.0)
+        box(top, METAL5, x + wide / 2 + 0.4, y + tall + 1.4, x + wide - 0.2, y + tall + 3.8)
+        middle = x + wide * 0.75
+        box(top, TOPVIA1, middle - 0.21, y + tall + 2.9, middle + 0.21, y + tall + 3.32)
 
 
 def request_cells(rows, caps):
@@ -155,7 +145,7 @@ def route(rows, cells, caps):
     stubs = []
     for index, (kind, row) in enumerate(rows):
         for unit in (unit for segment in row for unit in segment.units):
-            for number, (net, x, _, _) in enumerate(terminals(unit, cells[pcell_name(unit)])):
+            for number, (net, x, _) in enumerate(terminals(unit, cells[pcell_name(unit)])):
                 stubs.append((index, net, x, unit, number))
         if kind in RAILS:
             stubs.append((index, RAILS[kind], TIE_STUB_X, None, 0))
@@ -163,7 +153,7 @@ def route(rows, cells, caps):
     for index, net, x, _, _ in stubs:
         channels[index][net].append(x)
 
-    # spines: one Metal4 column for each net that spans several channels
+    # give each net that spans several channels one Metal4 spine
     span = defaultdict(list)
     for index, nets in channels.items():
         for net in nets:
@@ -185,7 +175,7 @@ def route(rows, cells, caps):
         for index in span[net]:
             channels[index][net].append(spines[net])
 
-    # a spine from each MIM landing down to the highest track of its net
+    # drop a spine from each MIM landing to the highest track of its net
     landed = []
     for cap in caps:
         for number, (net, low_x, high_x, _) in enumerate(landings(cap)):
@@ -202,7 +192,7 @@ def route(rows, cells, caps):
             landed.append((net, column * SPINE_PITCH, channel, cap, number))
             channels[channel][net].append(column * SPINE_PITCH)
 
-    # tracks: left-edge packing of each channel, every piece at least Metal3's minimum area
+    # pack each channel's tracks left edge first, each piece at least Metal3's minimum area
     slots = {}
     for index, nets in channels.items():
         pieces = {}
@@ -248,13 +238,16 @@ def build(netlist, out, work, top_name="agc_core"):
     if errors:
         sys.exit("draw: centroid off: " + "; ".join(errors))
     print(f"draw: {len(devices)} devices in {sum(len(s.units) for _, r in rows for s in r)} units, {len(rows)} rows")
+    for segment in (segment for _, row in rows for segment in row):
+        if segment.centroid is False:
+            print(f"draw: note: {segment.name} is interdigitated without a common centroid")
     cells = make_pcells(request_cells(rows, caps), Path(work))
     check_cells(rows, cells)
     stubs, spines, span, slots, landed = route(rows, cells, caps)
     base, track_y, height = stack_rows(rows, slots)
     top = gdstk.Cell(top_name)
 
-    # devices, ties and wells
+    # place devices, ties and wells
     for index, (kind, row) in enumerate(rows):
         length = sum(segment.width for segment in row)
         tall = max(segment.height for segment in row)
@@ -266,7 +259,7 @@ def build(netlist, out, work, top_name="agc_core"):
         if kind == "pmos":
             box(top, NWELL, TIE_STUB_X - 0.8, base[index] - TIE_HEIGHT - 1.3, length + 0.4, base[index] + tall + 0.8)
 
-    # capacitors over the top rows, landings just under the top edge
+    # lay the capacitors over the top rows, landings just under the top edge
     for cap in caps:
         cap.y = round(height - cap.params["l"] - 4.0, 3)
         draw_device(top, cap, cells[pcell_name(cap)])
@@ -276,21 +269,18 @@ def build(netlist, out, work, top_name="agc_core"):
         square(top, VIA4, x, y, 0.095)
         box(top, METAL4, x - 0.1, track_y[channel, net] - 0.145, x + 0.1, y + 0.145)
 
-    # stubs: Metal2 from each terminal up to its track
+    # run Metal2 from each terminal up to its track
     for index, net, x, unit, number in stubs:
         if unit is None:
-            y, level = base[index] - 1.0 - TIE_HEIGHT / 2, 1
+            y = base[index] - 1.0 - TIE_HEIGHT / 2
         else:
-            _, _, y, level = terminals(unit, cells[pcell_name(unit)])[number]
-        if level == 1:
-            square(top, METAL1, x, y, 0.145)
-            square(top, VIA1, x, y, 0.095)
-        else:
-            via_stack(top, x, y, 2, level)
+            _, _, y = terminals(unit, cells[pcell_name(unit)])[number]
+        square(top, METAL1, x, y, 0.145)
+        square(top, VIA1, x, y, 0.095)
         box(top, METAL2, x - 0.1, y - 0.145, x + 0.1, track_y[index, net] + 0.145)
         square(top, VIA2, x, track_y[index, net], 0.095)
 
-    # tracks and spines
+    # draw tracks and spines
     for (index, net), (_, low, high) in slots.items():
         box(top, METAL3, low, track_y[index, net] - 0.1, high, track_y[index, net] + 0.1)
     for net, x in spines.items():
@@ -299,7 +289,7 @@ def build(netlist, out, work, top_name="agc_core"):
             square(top, VIA3, x, y, 0.095)
         box(top, METAL4, x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
 
-    # port labels on Metal3, on a stub's via or on a piece of their own for ports that nothing uses
+    # label the ports on Metal3, on a piece of their own where nothing uses them
     spare_x = 0.0
     for port in ports:
         found = sorted(index for index, net in track_y if net == port)

@@ -8,7 +8,6 @@ from .netlist import flatten
 
 CASCODE_GATES = {"PC", "NC", "ENB"}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
-UNIT_GAP = 0.0
 GATE_MARGIN = 0.7
 ROW_WIDTH = 200.0
 TALLEST_FINGER = 4.0
@@ -47,7 +46,8 @@ class Unit:
     @property
     def pitch(self):
         if self.kind in ("nmos", "pmos"):
-            return round(GATE_MARGIN + self.width + UNIT_GAP, 3)
+            return round(GATE_MARGIN + self.width, 3)
+        # 1 um before a passive and 3 um after it clear its implants
         return round(1.0 + self.width + 3.0, 3)
 
     @property
@@ -60,7 +60,7 @@ class Segment:
     name: str
     kind: str
     units: list
-    centroid: bool = False
+    centroid: bool = None
     index: float = 0.0
 
     @property
@@ -199,7 +199,7 @@ def find_groups(devices):
     segments = []
     taken = set()
 
-    # quads: the matched devices of each multiplier's squaring cells
+    # gather the matched devices of each multiplier's squaring cells into a quad
     multipliers = defaultdict(list)
     for device in devices:
         if len(device.path) >= 2:
@@ -211,13 +211,15 @@ def find_groups(devices):
         matched = max(sizes.values(), key=len)
         members = defaultdict(list)
         for device in matched:
-            members[device.path[1]].append(mos_unit(device, member=device.path[1]))
+            members[device.path[1]] += [mos_unit(device, member=device.path[1]) for _ in range(device.m)]
         segments.append(arrange(f"quad {mult}", matched[0].kind, members, end_dummies=True))
         rest = [device for device in cell_devices if device not in matched]
-        segments.append(Segment(f"quad {mult} cascodes", rest[0].kind, [mos_unit(device) for device in rest]))
+        for kind in sorted({device.kind for device in rest}):
+            units = [unit for device in rest if device.kind == kind for unit in parallel_units(device)]
+            segments.append(Segment(f"quad {mult} {kind} rest", kind, units))
         taken.update(device.name for device in cell_devices)
 
-    # ratioed mirrors: one gate net, one finger size, unequal unit counts, split into single fingers
+    # split ratioed mirrors (one gate, one finger size, unequal counts) into fingers
     families = defaultdict(list)
     for device in devices:
         if device.name in taken or device.kind not in RAILS or device.nets["g"] in CASCODE_GATES:
@@ -231,7 +233,7 @@ def find_groups(devices):
         segments.append(arrange(f"mirror {gate}", kind, units))
         taken.update(device.name for device in members)
 
-    # cascodes: a device whose source is a net private to it and one device below
+    # find cascodes, whose source net is private to them and one device below
     uses = defaultdict(int)
     for device in devices:
         for role, net in device.nets.items():
@@ -247,7 +249,7 @@ def find_groups(devices):
         if device.name not in taken and lower is not None and lower is not device and lower.kind == device.kind:
             cascode_of[lower.name] = device
 
-    # cascodes of a ratioed mirror beside it, in its own order
+    # put the cascodes of a ratioed mirror beside it, in its order
     for segment in list(segments):
         if not segment.name.startswith("mirror"):
             continue
@@ -260,7 +262,7 @@ def find_groups(devices):
         if units:
             segments.append(Segment(f"{segment.name} cascodes", segment.kind, units))
 
-    # everything else, each device with its cascode
+    # keep every other device whole, with its cascode
     for device in devices:
         if device.name in taken:
             continue
@@ -354,7 +356,7 @@ def placement(netlist, top="agc_core"):
                 unit.x = round(x + margin, 3)
                 x += unit.pitch
 
-    # capacitors side by side from the right end of the widest row
+    # line up the capacitors from the right end of the widest row
     right = max(sum(segment.width for segment in row) for _, row in rows)
     for cap in caps:
         cap.x = round(right - cap.width - 1.0, 3)

@@ -22,7 +22,7 @@ def main(argv=None):
     parser.add_argument("--dpi", type=int, default=110)
     args = parser.parse_args(argv)
 
-    # flatten and sort the shapes by layer
+    # sort the flattened shapes by layer
     library = gdstk.read_gds(args.gds)
     top = next(cell for cell in library.cells if cell.name == args.cell).copy("picture").flatten()
     shapes = {layer: [] for layer, _, _ in LAYERS}
@@ -31,7 +31,7 @@ def main(argv=None):
         if key in shapes:
             shapes[key].append(polygon.points)
 
-    # draw
+    # draw the layers bottom to top
     (x0, y0), (x1, y1) = top.bounding_box()
     figure, axes = plt.subplots(figsize=(10, 10 * (y1 - y0) / (x1 - x0)))
     for layer, colour, alpha in LAYERS:
