@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env netlists gmid loop main plots shares crossings test pytest signoff pending clean
+.PHONY: all env netlists gmid loop main plots shares crossings layout layout-png test pytest signoff pending clean
 
 all: gmid netlists
 
@@ -58,10 +58,19 @@ shares: env
 crossings: gmid netlists
 	$(PYTHON) scripts/crossings.py
 
+# gain core layout from its netlist and the kit's PCells, with a picture for doc/
+layout: build/gds/agc_core.gds
+
+build/gds/agc_core.gds: layout/*.py cells/agc_core.spice cells/agc_mult.spice cells/agc_sqcell.spice | env
+	$(PYTHON) -m layout.draw --out $@
+
+layout-png: build/gds/agc_core.gds
+	$(PYTHON) layout/png.py $< --out doc/core_layout.png
+
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid netlists
+signoff: gmid netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 pending:
