@@ -56,9 +56,7 @@ xmhx0 S0 VB H0 VSS sg13_lv_nmos w=10u l=0.35u ng=5
 xmprb Prbm PR VDD VDD sg13_lv_pmos w=8u l=2.15u ng=4
 xmpcrb RB PC Prbm VDD sg13_lv_pmos w=0.55u l=0.35u
 xmrx RB VB VCM VSS sg13_lv_nmos w=4u l=0.35u ng=2
-* My's replica at short L and high density: its VGS, near 0.45 V at ff, 85 C, keeps
-* Mrx 60 mV beyond saturation, where a long-channel replica left it in triode
-xmry VCM RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmry VCM RB VSS VSS sg13_lv_nmos w=2u l=2u
 xccr RB VSS cap_cmim w=10u l=10u
 
 * set the follower gate
@@ -254,15 +252,15 @@ xmnn1 Nn1m N1 VSS VSS sg13_lv_nmos w=1.8u l=1u m=3
 xmncn1 Z NC Nn1m VSS sg13_lv_nmos w=0.8u l=0.35u m=3
 
 * stage 1: scale the difference by 4 around Bm
-* Bm = 0.75 IREF covers the 1.1 uA that Z carries when the loop has settled
-xmpzb Pzbm PR VDD VDD sg13_lv_pmos w=6u l=2.15u ng=3
-xmpczb Z PC Pzbm VDD sg13_lv_pmos w=0.4u l=0.35u
+* Bm = 1.5 IREF: 0.75 IREF starved Z at the top of the window in a mismatch sample
+xmpzb Pzbm PR VDD VDD sg13_lv_pmos w=12u l=2.15u ng=6
+xmpczb Z PC Pzbm VDD sg13_lv_pmos w=0.8u l=0.35u
 xmdz Zm Z VSS VSS sg13_lv_nmos w=2u l=1u
 xmdcz Z NC Zm VSS sg13_lv_nmos w=0.6u l=0.35u
 xmnz Nzm Z VSS VSS sg13_lv_nmos w=2u l=1u m=4
 xmncz S0 NC Nzm VSS sg13_lv_nmos w=0.6u l=0.35u m=4
-xmpzo Pzom PR VDD VDD sg13_lv_pmos w=24u l=2.15u ng=12
-xmpczo S0 PC Pzom VDD sg13_lv_pmos w=1.6u l=0.35u
+xmpzo Pzom PR VDD VDD sg13_lv_pmos w=48u l=2.15u ng=24
+xmpczo S0 PC Pzom VDD sg13_lv_pmos w=3.2u l=0.35u
 
 * push-pull output
 * S0 carries 1.5 IREF above B so that the output swing clears the DC offsets
