@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env netlists gmid loop main plots shares crossings layout layout-png test pytest signoff pending clean
+.PHONY: all env netlists gmid loop main plots shares crossings layout layout-png kitrules test pytest signoff pending clean
 
 all: gmid netlists
 
@@ -64,6 +64,10 @@ layout: build/gds/agc_core.gds
 build/gds/agc_core.gds: layout/*.py cells/agc_core.spice cells/agc_mult.spice cells/agc_sqcell.spice | env
 	$(PYTHON) -m layout.draw --out $@
 
+# latch-up tie distance and wide-line spacing, measured on the drawn core
+kitrules: build/gds/agc_core.gds
+	$(PYTHON) -m layout.kit_rules build/gds/agc_core.gds
+
 layout-png: build/gds/agc_core.gds
 	$(PYTHON) layout/png.py $< --out doc/core_layout.png
 
@@ -76,7 +80,7 @@ signoff: gmid netlists layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest kitrules signoff pending
 
 clean:
 	rm -rf build
