@@ -7,4 +7,6 @@
 .param iref_bench = 3.91u
 iref 0 iref_src {iref_bench}
 rref iref_src 0 1meg
+* source capacitance, which also keeps a transient from zero state solvable at the pin
+cref iref_src 0 1p
 vref_probe iref_src iref 0
