@@ -64,12 +64,56 @@ Extra follower current made an offset
    the control copies, and the offset reached 12 uA at the top of the window.
    It was removed, and every bias B now comes from the same PR finger type.
 
+Stage-1 subtraction node starved with mismatch
+   In one law_mc sample the gain fell by 12 dB at the top of the window. The
+   core's DC at ICORE reached -8.4 uA there, because stage 1's DC error,
+   scaled by its weight of 4, emptied the Z node (0.07 uA against 2.4 uA
+   nominal) and then the output summing node S0, and the buffer's servo went
+   to its rail. Bm went from 0.75 to 1.5·IREF. The law_mismatch row with this
+   change is quoted in the design review.
+
+VCM replica sink in triode at ff_hot
+   The VCM replica's follower sat 65 mV inside triode at ff, 85 C, because
+   its drain is the sink's VGS (0.31 V) and its source VCM (0.23 V), so the
+   replica's loop gain was 0.94. A short, narrow sink (0.5u/0.13u) raised RB
+   to 0.46 V and the loop gain to 5.9 to 8.5 with 52 to 61 degrees of margin,
+   but it deepened a dip of about 3 dB near 10 MHz in the core's response at
+   ss, -20 C, so that the bandwidth row read 8.1 MHz. The sink was returned
+   to 2u/2u.
+
+Stability bench left the input tone on
+   The stability bench inherited the core stimulus's AC input source, so every
+   loop's injection shared the analysis with a second source. The input source
+   is now silenced before the loops are probed.
+
+Operating-point transient stalled at the reference pin
+   The transient that checks each AC bench's operating point starts from zero
+   state. In two mismatch samples it stopped at 0.4 us with a time step too
+   small at the IREF pin, which the bench fed from an ideal current source
+   into 1 MΩ. Gear integration and 1 pF of source capacitance at the pin fixed
+   both.
+
 Control copy clipped at the top clamp
    B - Ic clipped at ICTL = 2.4·Io with B = 2.25·IREF. B is now 2.5·IREF.
 
 Pull-ups raised the leakage
    PMOS pull-ups on mirror gates raised the power-down current at ff_hot to
    0.55 uA, because the NMOS side then saw the full supply. They were removed.
+
+Drawn core
+----------
+
+Wiring of the drawn core cost bandwidth
+   The first drawn core gave 9.8 MHz at tt, 85 C against 14.6 MHz on the
+   schematic. Every mirror family was interdigitated across the whole core
+   and rows were sorted by height, so the sum and cell nets ran 200 um and
+   took 100 to 150 fF each, mostly coupling to the next track. Only the
+   ratioed mirrors are now interdigitated, cascodes sit beside their
+   devices, and rows follow the netlist so that a stage sits at one x.
+
+Resistor implant too close to the row's tie
+   The rppd bent into 38 stripes put its contact pSD 0.24 um from the ptap
+   strip's (pSD.b, 0.31 um). It is now placed 0.5 um higher in its row.
 
 Buffer and detector
 -------------------
