@@ -240,7 +240,7 @@ def phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a loop gain T, where the closed loop goes as 1/(1 + T).
 
     The phase is unwrapped from the lowest frequency, and the margin is 180
-    degrees plus the phase where |T| first falls through 1.
+    degrees plus the phase where |T| first falls through 1, taken in (-360, 0].
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -258,6 +258,9 @@ def phase_margin(frequency, loop_gain):
     phase -= 360.0 * np.ceil((phase[0] - 90.0) / 360.0)
     fraction = (np.log10(magnitude[index - 1])) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
     crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    # A locus whose phase leads through +180 degrees reaches its crossing from
+    # the other side, so take the crossing's angle in (-360, 0] from there.
+    crossing -= 360.0 * math.ceil(crossing / 360.0)
     return float(180.0 + crossing)
 
 

@@ -6,8 +6,10 @@ local loop gains of the core and the buffer
 * freezes the loop's amplifier input when it is switched to 1 F
 iprobe_core_vcm 0 vcm dc 0 ac 0
 cfreeze_core_vcm xcore.rb 0 1e-18
-iprobe_core_input 0 in dc 0 ac 0
-cfreeze_core_input xcore.fb 0 1e-18
+iprobe_core_vtop 0 xcore.vtop dc 0 ac 0
+cfreeze_core_vtop xcore.vtopr 0 1e-18
+iprobe_core_input 0 xcore.fb dc 0 ac 0
+cfreeze_core_input in 0 1e-18
 iprobe_buffer_input 0 xbuffer.reg0 dc 0 ac 0
 cfreeze_buffer_input xbuffer.shift0 0 1e-18
 iprobe_buffer_out 0 xbuffer.reg1 dc 0 ac 0
@@ -24,8 +26,8 @@ set wr_vecnames
 alter @iin[acmag] = 0
 
 * The loop gain is T = Zopen / Zclosed - 1 at the injected node.
-set loops = ( core_vcm core_input buffer_input buffer_out buffer_servo )
-set nodes = ( vcm in xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
+set loops = ( core_vcm core_vtop core_input buffer_input buffer_out buffer_servo )
+set nodes = ( vcm xcore.vtop xcore.fb xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
 let index = 1
 foreach loop $loops
   set position = "$&index"

@@ -85,7 +85,8 @@ def main():
         shutil.rmtree(folder, ignore_errors=True)
         count = write_variant(ROOT / "cells", folder / "cells", group)
         print(f"mismatch_shares: {group}, {count} devices with mismatch", flush=True)
-        command = ["signoff", "sim", "signoff/agc.toml", "law_mc", "--corner", "tt", "--samples",
+        # the schematic, because the groups are chosen by instance in the cells' netlists
+        command = ["signoff", "sim", "signoff/agc.toml", "law_mc", "--schematic", "--corner", "tt", "--samples",
                    str(args.samples), "-j", str(args.cores), "-D", f"cells={folder / 'cells'}",
                    "--out", str(folder / "run")]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

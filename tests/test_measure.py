@@ -156,6 +156,17 @@ def test_phase_margin_sees_a_positive_feedback_sign():
     assert measure.phase_margin(frequency, -loop) == pytest.approx(expected - 180, abs=0.2)
 
 
+def test_phase_margin_of_a_leading_locus_is_its_angle_from_minus_one():
+    # the phase leads from 0 to 300 degrees while |T| falls from 6 to 0.1
+    frequency = np.logspace(3, 9, 601)
+    share = np.linspace(0, 1, len(frequency))
+    magnitude = 6 * (0.1 / 6) ** share
+    phase = np.radians(300 * share)
+    loop = magnitude * np.exp(1j * phase)
+    at_crossing = 300 * math.log(6) / math.log(60)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(180 + at_crossing - 360, abs=0.2)
+
+
 def test_phase_margin_without_a_crossing_fails():
     frequency = np.logspace(3, 5, 50)
     with pytest.raises(MeasureError):
