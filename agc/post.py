@@ -37,7 +37,7 @@ def window(table, stop, length):
 
 
 def amplitude(folder, iin_pk):
-    table = measure.read_table(folder / "amplitude.txt", ["time", "iout", "vcm", "idd", "iin"])
+    table = measure.read_table(folder / "amplitude.txt", ["time", "iout", "vcm", "idd", "iin", "idet"])
     levels = {}
     for name, stop, length in AMPLITUDE_HOLDS:
         part = window(table, stop, length)
@@ -55,6 +55,7 @@ def amplitude(folder, iin_pk):
         "thd_pct": measure.thd_percent(mid["time"], mid["iout"], TONE_HZ, cycles),
         "idd_ma": 1e3 * _mean(mid["time"], mid["idd"]),
         "offset_ua": 1e6 * _mean(mid["time"], mid["iout"]),
+        "idet_dc_ua": 1e6 * _mean(mid["time"], mid["idet"]),
         "vcm_swing_mv": 1e3 * float(mid["vcm"].max() - mid["vcm"].min()),
         "iin_error_db": measure.to_db(input_pk, iin_pk),
     }

@@ -1,6 +1,42 @@
 settled amplitude of the macro
-.include $ROOT/cells/agc_top.spice
-.include $ROOT/benches/stimulus.inc
+* The macro is wired here from its blocks, as in cells/agc_top.spice, so that a
+* probe can sit in IDET between the buffer and the detector. Keep the two alike.
+
+* supply
+vdd vdd 0 {vdd}
+
+.include $ROOT/benches/reference.inc
+
+* input shunt of the Norton source to VCM, and a probe of the pin current
+vin_probe in_src in 0
+rin_shunt in_src vcm 100k
+cin_shunt in_src vcm 1p
+
+* channel filter input
+rload out hold 1k
+cload out 0 2p
+
+* macro blocks, with the IDET probe
+xbias vdd 0 en iref nb pb nc pc nr pr eni enb agc_bias
+xcore vdd 0 in vcm ictl icore nb pb nc pc nr pr eni enb agc_core
+xbuffer vdd 0 icore out idet_buffer nb pb nc pc nr pr eni enb agc_buffer
+videt_probe idet_buffer idet 0
+xdetector vdd 0 idet iavg nb pb nc pc nr pr eni enb agc_detector
+xintegrator vdd 0 iavg ictl nb pb nc pc nr pr eni enb agc_integrator
+
+* wire loads between blocks, as in agc_top
+xw_icore icore 0 cparasitic c=20f
+xw_idet idet 0 cparasitic c=20f
+xw_iavg iavg 0 cparasitic c=20f
+xw_ictl ictl 0 cparasitic c=20f
+xw_nb nb 0 cparasitic c=40f
+xw_pb pb 0 cparasitic c=40f
+xw_nc nc 0 cparasitic c=40f
+xw_pc pc 0 cparasitic c=40f
+xw_nr nr 0 cparasitic c=40f
+xw_pr pr 0 cparasitic c=40f
+xw_eni eni 0 cparasitic c=40f
+xw_enb enb 0 cparasitic c=40f
 
 * enable after 0.2 us, 20 ns edge behind 1 kohm
 ven en_drive 0 pwl(0 0 0.2u 0 0.22u {vdd})
@@ -15,14 +51,15 @@ vhold hold 0 pwl(0 {vdd/2} 14u {vdd/2} 14.1u 0.4 18u 0.4 18.1u {vdd-0.4})
 .options method=gear
 .control
 set num_threads=1
-save vdd#branch vhold#branch vin_probe#branch vcm
+save vdd#branch vhold#branch vin_probe#branch videt_probe#branch vcm
 tran 5n 22u 0 5n
 let iout = -vhold#branch
 let idd = -vdd#branch
 let iin = vin_probe#branch
+let idet = videt_probe#branch
 let vcm = v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata amplitude.txt iout vcm idd iin
+wrdata amplitude.txt iout vcm idd iin idet
 .endc
 .end

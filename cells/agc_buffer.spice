@@ -10,7 +10,7 @@ xrefsrc ref PR vddi VDD sg13_lv_pmos w=8u l=2u $ PR unit, IREF does not follow t
 xrefdiode ref ref VSS VSS sg13_lv_nmos w=0.9u l=4u $ near the zero-TC density, 0.48 to 0.57 V over corners
 
 * level-shift current
-xbatrep batdrain ref batsource VSS sg13_lv_nmos w=0.5u l=0.5u $ one finger of the input device, so (ref - VGS)/R tracks it
+xbatrep batdrain ref batsource VSS sg13_lv_nmos w=2u l=2u $ one finger of the input device, so (ref - VGS)/R tracks it
 xbatres batsource VSS VSS rppd w=0.5u l=390u $ 200 kOhm, equal to the shift resistor
 xbatpd batdrain batdrain vddi VDD sg13_lv_pmos w=4u l=1u
 xbatpc batmirror batdrain vddi VDD sg13_lv_pmos w=4u l=1u
@@ -30,7 +30,7 @@ xpcassink pcas NB VSS VSS sg13_lv_nmos w=0.4u l=2u
 xfixsrc fixdrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15 $ 15 uA for the mirror and the shift current, the servo takes up the rest
 xfixcas ICORE pcas fixdrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 xincas ICORE reg0 drain0 VSS sg13_lv_nmos w=18u l=0.25u ng=15 $ weak inversion; L = 0.25u keeps DIBL off the copies
-xin drain0 gate VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=15 $ 15 uA, gm/ID 17 at L = 0.5u (tt table): 4 kOhm input, Vdsat 0.12 V
+xin drain0 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15 $ 15 uA, gm/ID 17 at L = 0.5u (tt table): 4 kOhm input, Vdsat 0.12 V
 
 * input cascode regulator, VGS of amp0 less VSG of shift0 sets the drain
 xshift0src shift0 PB vddi VDD sg13_lv_pmos w=1.6u l=2u
@@ -39,7 +39,7 @@ xamp0load reg0 PB vddi VDD sg13_lv_pmos w=1.6u l=2u
 xamp0 reg0 shift0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ 5 uA/um, so that drain0 sits 0.15 to 0.17 V over corners
 
 * OUT sink, regulated cascode
-xout drain1 gate VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=15
+xout drain1 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15
 xoutcas OUT reg1 drain1 VSS sg13_lv_nmos w=18u l=0.25u ng=15
 xshift1src shift1 PB vddi VDD sg13_lv_pmos w=1.6u l=2u
 xshift1 VSS drain1 shift1 shift1 sg13_lv_pmos w=20u l=0.5u
@@ -51,28 +51,23 @@ xoutsrc outdrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15 $ fifteen fingers of 
 xoutsrccas OUT pcas outdrain VDD sg13_lv_pmos w=30u l=0.13u ng=15 $ weak inversion, 0.1 V of VSD
 
 * IDET copy
-xdet drain2 gate VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=15
+xdet drain2 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15
 xdetcas IDET reg0 drain2 VSS sg13_lv_nmos w=18u l=0.25u ng=15
 xdetsrc detdrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15
 xdetsrccas IDET pcas detdrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 
-* servo sense, one finger of the input branch against one finger of the sources
-xsense drain3 gate VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ one finger of the input device
-xsensecas sense reg0 drain3 VSS sg13_lv_nmos w=1.2u l=0.25u
-xsenseref sensedrain PB vddi VDD sg13_lv_pmos w=1.6u l=2u $ one finger of the OUT and IDET sources
-xsenserefcas sense pcas sensedrain VDD sg13_lv_pmos w=2u l=0.13u
+* servo sense, a twin of the IDET copy
+xsense drain3 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15
+xsensecas sense reg0 drain3 VSS sg13_lv_nmos w=18u l=0.25u ng=15
+xsenseref sensedrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15
+xsenserefcas sense pcas sensedrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 
-* servo integrator, across the pair inputs so that it wakes up balanced
+* servo integrator
 xservosrc servoref PB vddi VDD sg13_lv_pmos w=8u l=2u
 xservodiode servoref servoref VSS VSS sg13_lv_nmos w=2u l=8u $ strong inversion, 0.53 V, centres the sense node
-xservocap sense servoref cap_cmim w=31.6u l=31.6u $ 1.5 pF: unity gain at 100 kHz with the 1/15 sense
+xservocapa sense VSS cap_cmim w=86u l=86u $ 2 x 11 pF: unity gain at 100 kHz with the 14 uS pair, 18 mV of ripple at 5 uA
+xservocapb sense VSS cap_cmim w=86u l=86u
 xservoreset sense ENB servoref VSS sg13_lv_nmos w=1u l=0.13u
-
-* sense ripple returned into servoref, so that the diode there carries none
-xreturn drain4 gate VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xreturncas returnload reg0 drain4 VSS sg13_lv_nmos w=1.2u l=0.25u
-xreturndiode returnload returnload vddi VDD sg13_lv_pmos w=1.6u l=2u
-xreturncopy servoref returnload vddi VDD sg13_lv_pmos w=1.6u l=2u
 
 * servo steering pair, mirror load so that only the difference reaches ICORE
 xsteerdiode steerload steerload vddi VDD sg13_lv_pmos w=8u l=1u

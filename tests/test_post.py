@@ -21,7 +21,7 @@ def tone(time, amplitude):
     return amplitude * np.sin(2 * np.pi * post.TONE_HZ * time)
 
 
-def amplitude_run(folder, low, high, thd=0.0):
+def amplitude_run(folder, low, high, thd=0.0, idet_dc=0.1e-6):
     time = np.arange(0, 22e-6 + STEP / 2, STEP)
     level = np.where(time < 14e-6, 5e-6, np.where(time < 18e-6, low, high))
     phase = 2 * np.pi * post.TONE_HZ * time
@@ -31,6 +31,7 @@ def amplitude_run(folder, low, high, thd=0.0):
         "vcm": 0.5 + 2e-3 * np.sin(phase),
         "idd": np.full_like(time, 0.8e-3),
         "iin": tone(time, 0.98 * 3.162e-6),
+        "idet": level * np.sin(phase) + idet_dc,
     })
 
 
@@ -42,6 +43,7 @@ def test_amplitude_figures(tmp_path):
     assert figures["thd_pct"] == pytest.approx(1.0, rel=0.05)
     assert figures["idd_ma"] == pytest.approx(0.8, rel=1e-3)
     assert figures["offset_ua"] == pytest.approx(0.2, abs=0.01)
+    assert figures["idet_dc_ua"] == pytest.approx(0.1, abs=0.01)
     assert figures["vcm_swing_mv"] == pytest.approx(4.0, rel=0.01)
     assert figures["iin_error_db"] == pytest.approx(20 * math.log10(0.98), abs=0.01)
 
@@ -53,12 +55,25 @@ def test_amplitude_picks_the_furthest_hold_in_both_orders(tmp_path):
     assert post.amplitude(tmp_path, 3.162e-6)["settled_db"] == pytest.approx(20 * math.log10(1.2), abs=0.02)
 
 
+def test_idet_dc_keeps_its_sign(tmp_path):
+    amplitude_run(tmp_path, 5e-6, 5e-6, idet_dc=-0.3e-6)
+    assert post.amplitude(tmp_path, 3.162e-6)["idet_dc_ua"] == pytest.approx(-0.3, abs=0.01)
+
+
+def test_amplitude_without_the_idet_column_fails(tmp_path):
+    time = np.arange(0, 22e-6 + STEP / 2, STEP)
+    write(tmp_path / "amplitude.txt", {"time": time, "iout": tone(time, 5e-6), "vcm": time * 0,
+                                       "idd": time * 0, "iin": tone(time, 1e-6)})
+    with pytest.raises(MeasureError):
+        post.amplitude(tmp_path, 3.162e-6)
+
+
 def test_amplitude_of_a_short_or_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.amplitude(tmp_path, 3.162e-6)
     time = np.arange(0, 15e-6, STEP)
     write(tmp_path / "amplitude.txt", {"time": time, "iout": tone(time, 5e-6), "vcm": time * 0,
-                                       "idd": time * 0, "iin": tone(time, 1e-6)})
+                                       "idd": time * 0, "iin": tone(time, 1e-6), "idet": time * 0})
     with pytest.raises(MeasureError):
         post.amplitude(tmp_path, 3.162e-6)
 
