@@ -10,7 +10,7 @@ xrefsrc ref PR vddi VDD sg13_lv_pmos w=8u l=2u $ PR unit, IREF does not follow t
 xrefdiode ref ref VSS VSS sg13_lv_nmos w=0.9u l=4u $ near the zero-TC density, 0.48 to 0.57 V over corners
 
 * level-shift current
-xbatrep batdrain ref batsource VSS sg13_lv_nmos w=2u l=2u $ one finger of the input device, so (ref - VGS)/R tracks it
+xbatrep batdrain ref batsource VSS sg13_lv_nmos w=4u l=2u ng=2 $ two fingers of the input device, so (ref - VGS)/R tracks it; the second finger offsets its body effect
 xbatres batsource VSS VSS rppd w=0.5u l=390u $ 200 kOhm, equal to the shift resistor
 xbatpd batdrain batdrain vddi VDD sg13_lv_pmos w=4u l=1u
 xbatpc batmirror batdrain vddi VDD sg13_lv_pmos w=4u l=1u
@@ -30,7 +30,7 @@ xpcassink pcas NB VSS VSS sg13_lv_nmos w=0.4u l=2u
 xfixsrc fixdrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15 $ 15 uA for the mirror and the shift current, the servo takes up the rest
 xfixcas ICORE pcas fixdrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 xincas ICORE reg0 drain0 VSS sg13_lv_nmos w=18u l=0.25u ng=15 $ weak inversion; L = 0.25u keeps DIBL off the copies
-xin drain0 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15 $ 15 uA, gm/ID 17 at L = 0.5u (tt table): 4 kOhm input, Vdsat 0.12 V
+xin drain0 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15 $ 15 uA, gm/ID 18 at L = 2u (tt table): 3.7 kOhm input; 60 um2 a copy, 0.9% sigma between copies
 
 * input cascode regulator, VGS of amp0 less VSG of shift0 sets the drain
 xshift0src shift0 PB vddi VDD sg13_lv_pmos w=1.6u l=2u
@@ -57,6 +57,8 @@ xdetsrc detdrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15
 xdetsrccas IDET pcas detdrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 
 * servo sense, a twin of the IDET copy
+* It is drawn interleaved with the IDET copy. A smaller sense copy leaves its
+* mismatch, scaled up to 15 uA, at IDET as DC.
 xsense drain3 gate VSS VSS sg13_lv_nmos w=30u l=2u ng=15
 xsensecas sense reg0 drain3 VSS sg13_lv_nmos w=18u l=0.25u ng=15
 xsenseref sensedrain PB vddi VDD sg13_lv_pmos w=24u l=2u ng=15
