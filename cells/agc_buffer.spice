@@ -67,8 +67,10 @@ xsenserefcas sense pcas sensedrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 * servo integrator
 xservosrc servoref PB vddi VDD sg13_lv_pmos w=8u l=2u
 xservodiode servoref servoref VSS VSS sg13_lv_nmos w=2u l=8u $ strong inversion, 0.53 V, centres the sense node
-xservocapa sense VSS cap_cmim w=86u l=86u $ 2 x 11 pF: unity gain at 100 kHz with the 14 uS pair, 18 mV of ripple at 5 uA
+xservocapa sense VSS cap_cmim w=86u l=86u $ 4 x 11 pF: unity gain at 100 kHz with the 28 uS pair, 9 mV of ripple at 5 uA
 xservocapb sense VSS cap_cmim w=86u l=86u
+xservocapc sense VSS cap_cmim w=86u l=86u
+xservocapd sense VSS cap_cmim w=86u l=86u
 xservoreset sense ENB servoref VSS sg13_lv_nmos w=1u l=0.13u
 
 * servo steering pair, mirror load so that only the difference reaches ICORE
@@ -77,7 +79,7 @@ xsteercopy steercopy steerload vddi VDD sg13_lv_pmos w=8u l=1u
 xsteercas ICORE pcas steercopy VDD sg13_lv_pmos w=10u l=0.13u ng=5
 xsteerup steerload sense steera VSS sg13_lv_nmos w=5u l=0.5u
 xsteerdown ICORE servoref steerb VSS sg13_lv_nmos w=5u l=0.5u
-xsteerres steera steerb VSS rppd w=0.5u l=232u $ 120 kOhm, 14 uS and +-3.5 uA for +-0.25 V
+xsteerres steera steerb VSS rppd w=0.5u l=116u $ 60 kOhm, 28 uS and +-7 uA for +-0.25 V, because the core leaves up to 7 uA of DC with mismatch
 xtaila steera NB VSS VSS sg13_lv_nmos w=2u l=2u $ NB unit
 xtailb steerb NB VSS VSS sg13_lv_nmos w=2u l=2u
 
