@@ -67,10 +67,12 @@ xsenserefcas sense pcas sensedrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 * servo integrator
 xservosrc servoref PB vddi VDD sg13_lv_pmos w=8u l=2u
 xservodiode servoref servoref VSS VSS sg13_lv_nmos w=2u l=8u $ strong inversion, 0.53 V, centres the sense node
+* Half of it returns to vddi, which rises from ground at wake-up and lifts the
+* sense node to about VDD/2. Charged by the copies alone, it took 7 us.
 xservocapa sense VSS cap_cmim w=86u l=86u $ 4 x 11 pF: unity gain at 100 kHz with the 28 uS pair, 9 mV of ripple at 5 uA
 xservocapb sense VSS cap_cmim w=86u l=86u
-xservocapc sense VSS cap_cmim w=86u l=86u
-xservocapd sense VSS cap_cmim w=86u l=86u
+xservocapc sense vddi cap_cmim w=86u l=86u
+xservocapd sense vddi cap_cmim w=86u l=86u
 xservoreset sense ENB servoref VSS sg13_lv_nmos w=1u l=0.13u
 
 * servo steering pair, mirror load so that only the difference reaches ICORE
@@ -84,6 +86,7 @@ xtaila steera NB VSS VSS sg13_lv_nmos w=2u l=2u $ NB unit
 xtailb steerb NB VSS VSS sg13_lv_nmos w=2u l=2u
 
 * power-down clamps
+xvddioff vddi ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ empties vddi, so that it steps up at wake-up
 xgateoff gate ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xreg0off reg0 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xreg1off reg1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
