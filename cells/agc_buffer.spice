@@ -67,7 +67,7 @@ xsenserefcas sense pcas sensedrain VDD sg13_lv_pmos w=30u l=0.13u ng=15
 * servo integrator
 xservosrc servoref PB vddi VDD sg13_lv_pmos w=8u l=2u
 xservodiode servoref servoref VSS VSS sg13_lv_nmos w=2u l=8u $ strong inversion, 0.53 V, centres the sense node
-* Half of it returns to vddi, which rises from ground at wake-up and lifts the
+* Half of the capacitor returns to vddi, which rises from ground at wake-up and lifts the
 * sense node to about VDD/2. Charged by the copies alone, it took 7 us.
 xservocapa sense VSS cap_cmim w=86u l=86u $ 2 x 11 pF: unity gain at 100 kHz with the 14 uS pair, 18 mV of ripple at 5 uA
 xservocapb sense vddi cap_cmim w=86u l=86u
