@@ -4,7 +4,7 @@
 * output is 5.0 uA. It is a Norton source with 1 Mohm to ground, as the radio's
 * reference, and keeps flowing while EN is low. About 0.55 uA of it stays in
 * the shunt at the pin's voltage.
-.param iref_bench = 3.91u
+.param iref_bench = 3.77u
 iref 0 iref_src {iref_bench}
 rref iref_src 0 1meg
 vref_probe iref_src iref 0
