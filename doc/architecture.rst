@@ -130,6 +130,89 @@ series is evaluated in nested form:
 
 which needs mirror weights of 4/3, 2 and 4.
 
+Gain law with mismatch
+----------------------
+
+The law_mismatch row holds the gain law's departure from its own best-fit
+line at x = 0, 1.16 and 2.40 within 1.0 dB in 30 samples. ``make shares``
+runs the law_mc bench on the schematic with the kit's mismatch on one group
+of devices at a time (mm_ok=0 on every other instance), 30 samples each at
+tt, before Bm was raised. The nominal law spends 0.29, 0.41 and 0.26 dB at
+the three points, and no group alone moves the error by more than 0.3 dB.
+
+===============================  =======  ==========================  ==========
+Group with mismatch              Devices  RMS error at the three       Worst
+                                          points (dB)                  sample (dB)
+===============================  =======  ==========================  ==========
+squaring cells                   64       0.30, 0.43, 0.27             0.66
+control copies B ± Ic            44       0.31, 0.45, 0.28             0.72
+signal copies B + X              44       0.29, 0.41, 0.27             0.57
+weight mirrors                   48       0.30, 0.44, 0.28             0.65
+VTOP replica and IREF line       10       0.29, 0.42, 0.27             0.58
+output mirror                    8        0.29, 0.41, 0.26             0.59
+input follower and VCM replica   24       0.29, 0.41, 0.26             0.57
+bias, buffer and detector        144      0.27, 0.38, 0.30             0.59
+every device                     all      0.48, 0.64, 0.39             2.80
+===============================  =======  ==========================  ==========
+
+The 2.80 dB comes from one sample whose gain collapses at the top of the
+window, and the shares do not add up to it. The cause is DC. At ICTL = 2.4·Io
+the core's DC at ICORE has a sigma of 4.1 uA with every device mismatched,
+against 2.1 uA at x = 0, and in that sample it reaches -8.4 uA. It first
+empties the stage-1 subtraction node Z, then the output summing node S0, and
+the buffer's servo runs into its rail. The DC shares at the top of the window
+come from operating points of the same 30 samples with one group mismatched,
+run with ngspice outside the project's scripts:
+
+===============================  =======================================
+Group with mismatch              Sigma of DC at ICORE, x = 0 / x = 2.8
+===============================  =======================================
+weight mirrors                   1.8 / 3.5 uA
+VTOP replica and IREF line       0.2 / 2.3 uA
+input follower and VCM replica   0.2 / 1.8 uA
+signal copies B + X              0.5 / 1.5 uA
+control copies B ± Ic            0.3 / 1.3 uA
+squaring cells                   0.5 / 1.3 uA
+output mirror                    0.3 / 0.3 uA
+bias, buffer and detector        0.0 / 0.2 uA
+===============================  =======================================
+
+The weight mirrors carry the largest share. Their units are small (2.4u/0.5u
+PMOS and 1.8u/1u NMOS) because they sit on the signal path, and larger units
+cost the bandwidth at maximum gain. Bm, the bias of the stage-1 subtraction
+node, was raised from 0.75 to 1.5·IREF so that Z no longer empties. The
+Taylor weights 4/3, 2 and 4 are kept.
+
+Drawn core
+----------
+
+``make layout`` draws agc_core with the gdstk script in ``layout/`` and writes
+``build/gds/agc_core.gds``. The script reads every device, size and net from
+``cells/agc_core.spice`` and its includes, so a resized device flows into the
+drawing. Devices are the kit's PCells, made one at a time in KLayout. Multi-
+finger and m= devices are drawn as single-finger units, which LVS merges.
+
+* The three matched devices of each squaring cell (M1, M2 and M3 of cells A
+  to D of one multiplier) form one common-centroid row, ABCDCD ABBDAC, with a
+  dummy in the centre and one at each end. M4 sits beside the quad.
+* Ratioed mirrors are interdigitated common-centroid: the weight mirrors of
+  4/3, 2 and 4, the IREF (PR) family that sets Io, and the FB, VB and NI lines.
+  A pytest test checks from the placement that each quad and each ratioed
+  mirror shares its centroid.
+* Every MOS row has a full-length ptap or ntap strip under it, and PMOS rows
+  lie in an n-well.
+* Each row has a channel above it with one Metal3 track per net, Metal2 stubs
+  down to the terminals, and Metal4 spines between channels. The two MIM
+  capacitors sit over the top rows.
+
+``make kitrules`` measures two of the kit's rules on the drawn core with the
+project's own script (``layout/kit_rules.py``): the largest distance from any
+part of N+ Activ outside NWell to a substrate tie (LU.b, at most 20 um), and
+the least space beside a wide line (0.22 um on Metal1 wider than 0.3 um and
+0.24 um on Metal2 to 5 wider than 0.39 um over a run above 1 um, 0.6 um where
+width and run pass 10 um, and 5 um on TopMetal2 wider than 5 um over a run
+above 50 um). Notches within one merged shape are not measured.
+
 Loop
 ----
 
