@@ -146,6 +146,52 @@ Positive-half mirror in triode
    On a shared 0.12 V cascode bias the positive-half mirror left saturation
    above a few microamperes (30% error). It now has a cascode bias of its own.
 
+Detector gain 1.05 to 1.35 over corners
+   At ff, 85 C the 0.13 um log devices had so low a VT that the input
+   cascode kept 3 mV, and the input and output devices sat 0.13 V apart in
+   VSD, which at that length costs 10% per 0.1 V. The positive-half and
+   level-shift mirrors' cascodes collapsed the same way, and the class-AB
+   quiescent current followed IB. The log devices are now 0.5 um long with
+   no input cascode, the output cascode gate comes from a replica of the log
+   devices, both mirrors are self-cascoded and the quiescent current comes
+   from PR. The gain at the target is 0.956 to 1.04 over corners.
+
+Detector gain-setting copies too small
+   The level-shift sink was a 4u/0.13u NMOS mirror in weak inversion, and
+   the gain's mismatch sigma was 18.7%. The copies now have 8 to 80 um² of
+   gate each, and the sigma is 2.1% (30 samples at tt).
+
+Positive half slower than the negative
+   Self-cascoded mirror devices of 32 and 160 um² put a 2 MHz ripple of
+   0.73 uA on IAVG and raised THD at ff, 85 C to 3.4%. Bottoms of 2u/4u
+   bring the ripple back to 0.2 uA.
+
+Level-shift sink stayed off after enable
+   The return current charged the shift node toward the input node before
+   the sink ran, and the shift node then held the sink's common-gate feed
+   off. The loop settled 6.9 dB high at ss, -20 C. A weak device from the
+   output cascode gate line feeds the sink until it runs.
+
+One-finger servo sense
+   A one-finger sense copy carries 13% current mismatch, scaled up 15 times
+   at IDET and OUT (sigma about 2 uA), so one die settled at the lower clamp.
+   The servo now senses a full twin of the IDET copy.
+
+Servo integrator across IDET fed the detector's swing back
+   A series capacitor to IDET blocked all DC, but the detector's ±0.1 V input
+   swing reached the steering pair and gave 4% THD and +0.33 dB at tt. It was
+   not kept.
+
+Servo sense node woke at ground
+   With the servo capacitor on VSS, enable took 8.4 us. Half of the capacitor
+   now returns to vddi, which is pulled to ground in power-down and lifts the
+   sense node at wake-up.
+
+Stronger servo and larger copies deepened the core's dip
+   A 28 uS steering pair or 30u/2u signal copies pushed a dip of the core's
+   response near 9 MHz below -3 dB at ss, -20 C (6.7 to 8.4 MHz). The pair is
+   back at 14 uS and the copies are 15u/1u.
+
 Integrator
 ----------
 
