@@ -71,13 +71,15 @@ xccr RB VSS cap_cmim w=20u l=20u
 
 * set the follower gate
 * IREF through 78 kOhm puts IN near 0.23 V: My saturated at 24 uA, Mx at 4 uA
-* 0.9 pF keeps VB quiet, otherwise Mx's gate follows IN and Zin triples at 2 MHz
+* 1.9 pF keeps VB quiet. The cascodes' gates on VB see their sources swing by about
+* 8 mV/uA, and with 0.9 pF VB followed IN above its 2 MHz pole, so Mx's gate moved
+* with its source and the input follower's loop gain peaked with a phase lead
 xmpvb Pvbm PR VDD VDD sg13_lv_pmos w=8u l=2.15u ng=4
 xmpcvb VB PC Pvbm VDD sg13_lv_pmos w=0.55u l=0.35u
 xmbx VB VB VBL VSS sg13_lv_nmos w=4u l=0.35u ng=2
 xrbl VBL VSS VSS rppd w=0.5u l=150u
 xmboff VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcvb VB VSS cap_cmim w=25u l=25u
+xcvb VB VSS cap_cmim w=36u l=36u
 
 * take the control current
 * W = 1.5u at L = 2u holds ICTL between 0.3 and 0.6 V from 0.8 to 2.4 Io at every corner
