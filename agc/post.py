@@ -152,6 +152,7 @@ def stability(folder):
         margin = measure.phase_margin(table["frequency"], table["t_re"] + 1j * table["t_im"])
         figures["phase_margin_deg"].append(margin)
         figures[path.stem.removeprefix("loop_") + "_pm_deg"] = margin
+        figures[path.stem.removeprefix("loop_") + "_dc_gain"] = float(abs(table["t_re"][0] + 1j * table["t_im"][0]))
     return figures
 
 

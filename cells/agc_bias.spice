@@ -68,4 +68,13 @@ xwirenr NR VSS cparasitic c=50f
 xwirepr PR VSS cparasitic c=50f
 xwireeni ENI VSS cparasitic c=50f
 xwireenb ENB VSS cparasitic c=50f
+* hold the bias lines at signal frequencies
+* The detector's and the buffer's gate charge put signal on PB and NB, which
+* moved the OUT sources and cost 2 MHz of bandwidth at ff, 85 C. 2 pF a line.
+xcpb PB VDD cap_cmim w=36u l=36u
+xcpr PR VDD cap_cmim w=36u l=36u
+xcpc PC VDD cap_cmim w=36u l=36u
+xcnb NB VSS cap_cmim w=36u l=36u
+xcnr NR VSS cap_cmim w=36u l=36u
+xcnc NC VSS cap_cmim w=36u l=36u
 .ends agc_bias
