@@ -133,3 +133,109 @@ Cases from a second review
        0.17 V. The amplitude bench holds OUT at VDD/2, then 0.4 V, then
        VDD - 0.4 V, and settled_db is the value furthest from 5 uA.
      - amplitude bench, ``run`` (rows out_low and out_high).
+
+Review of the first cut on transistors
+--------------------------------------
+
+The landed first cut (schematic, five blocks, loop closed at tt) was read as
+a design review, and its failing cases were mended in this work. Runs named
+``sim`` are ``signoff sim signoff/agc.toml BENCH --corner C``. From this
+review on, the gain core in every run of signoff/agc.toml is the extracted
+layout unless a run says ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - T1
+     - The detector's gain was 1.05 at tt and 1.35 at ff_hot, so the settled
+       level was -2.44 dB at ff_hot and detector_linearity ±17.5%.
+     - serious
+     - 0.5 um log devices with no input cascode, the output cascode gate from
+       a replica of the log devices, self-cascoded positive-half and
+       level-shift mirrors, the class-AB quiescent current from PR, and larger
+       gain-setting copies. Bench trim 3.77 uA.
+     - sim detector, schematic: gain at the target 1.01 / 0.956 / 1.04 and
+       linearity -2.3 / -1.3 / -4.8% (tt, ss_cold, ff_hot). sim amplitude,
+       schematic: -0.33 to +0.52 dB over every corner and level. Gain sigma
+       2.1% in 30 samples (a run outside the benches).
+   * - T2
+     - With mismatch the settled level spread from -24.1 to +3.2 dB and one
+       die sat at the lower clamp. The servo nulled DC in a one-finger sense
+       copy.
+     - serious
+     - The servo senses a 15-finger twin of the IDET copy, the NMOS signal
+       copies are 15 um² each. IDET's DC with mismatch is the row idet_dc.
+     - buffer bench, 10 samples, schematic: IDET DC sigma 1.45 to 0.37 uA.
+       amplitude_mismatch and idet_dc: see the README's table.
+   * - T3
+     - law_mismatch was 2.80 dB against 1.0 dB.
+     - serious
+     - Shares by device group found (doc/architecture.rst): no group alone
+       passes 0.72 dB, the outlier is DC at the top of the window that
+       empties the stage-1 subtraction node. Bm raised from 0.75 to 1.5·IREF.
+       Taylor weights kept.
+     - law_mc, 30 samples: 3.77 dB with Bm alone and the old buffer
+       (schematic); see the README's table for the extracted core with the
+       new buffer and detector.
+   * - T4
+     - The VCM replica's loop gain was 0.94 at ff_hot, and the core's input
+       follower and VTOP replica had no probe.
+     - serious
+     - The input follower (broken at IN) and the VTOP replica (broken at
+       VTOPR) are probed. Three attempts on the replica's sink: 0.5u/0.13u
+       (loop gain 5.9 to 8.5, but a 10 MHz dip deepened), the same with
+       3 kΩ in the follower's source and 0.6 pF on RB (loop gain 7.4 to 11,
+       68 degrees), then back to 2u/2u because the short sink left the
+       operating point at ss_cold to ngspice's transient fallback.
+     - sim stability, extracted core, ff_hot: VCM loop gain 1.18 (row
+       vcm_regulation, open), input follower loop gain 2.0 with 106 degrees,
+       VTOP replica 14.7 with 90 degrees.
+   * - T5
+     - A bench that reads a core device by instance name is void on the
+       extracted core.
+     - serious
+     - law.sp reads the VTOP source's saturation voltage from a copy of that
+       device outside the core, held at the core's node voltages. A pytest
+       test keeps the copy's size equal to the core's.
+     - law, bandwidth, stability and law_mc on the extracted core.
+   * - T6
+     - The AC benches' operating points rested on .nodeset hints.
+     - serious
+     - Each AC bench runs a 30 us transient from zero state and the post
+       refuses the run where IB, the IREF line, VTOP, IN or ICORE differ from
+       the operating point by more than 2% or 10 mV.
+     - op_drift of 0 to 0.0001 in every AC run of this work.
+   * - T7
+     - integrator_headroom 17.7 mV at ss_cold.
+     - minor
+     - Not taken up in this work.
+     - signoff/pending.
+   * - T8
+     - ``make main`` stopped at its plots on a fresh machine.
+     - minor
+     - The Makefile makes build/venv from requirements.txt, and make main
+       writes its plots under build/main. make plots remakes doc/.
+     - make main in a fresh clone.
+   * - T9
+     - A doublet near 10 MHz at maximum gain at ss, -20 C (2.6 to 3.9 dB)
+       made the bandwidth read 8 or 23 MHz as small sizes changed. PC, with
+       52 cascodes on it, carried the later stages' swing back into the
+       input copies.
+     - serious
+     - 2 pF from PC to VDD inside the core, and 2 pF on each bias line in
+       the generator, which also took the detector's and the buffer's signal
+       off PB and NB (9.4 to 11.3 MHz at ff_hot, 85 C).
+     - sim bandwidth, extracted core: 11.3 / 11.5 / 11.5 MHz at 85 C
+       (ff_hot, ss_cold, tt).
+   * - L1
+     - The first drawn core gave 9.8 MHz at tt, 85 C.
+     - serious
+     - Only ratioed mirrors interdigitated, cascodes beside their devices,
+       rows in netlist order.
+     - signoff/core.toml bandwidth row, extracted core.

@@ -23,10 +23,16 @@ block, and EN powers the macro down.
             IREF              EN --> agc_bias --> every block
 ```
 
-This is the first cut: every block is on transistors, the loop is closed and
-regulates at the typical corner. The gain core is not drawn yet, and there is
-no Verilog-A model yet. What is not met or not built stands in
-[signoff/pending](signoff/pending), with its best figure and its reason.
+Every block is on transistors and the loop is closed. The gain core is drawn
+by a gdstk script (``make layout``, 32,400 um², 290.9 by 111.5 um) and passes
+the kit's DRC and LVS in its own configuration, signoff/core.toml, and every
+bench of signoff/agc.toml simulates its extracted netlist. The other blocks
+are schematics. There is no Verilog-A model yet. What is not met or not built
+stands in [signoff/pending](signoff/pending), with its best figure and its
+reason. `signoff` is the project's sign-off tool, and only a verdict whose
+last line is `SIGNOFF PASS` is signed off.
+
+![Layout of the gain core](doc/core_layout.png)
 
 ## Results
 
@@ -64,35 +70,45 @@ with no undershoot at ζ = 1.2, and in 1.75 us at 0.8 times the speed.
 ## Using it
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its OSDI
-models, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the
-project's sign-off tool. Only a verdict whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+models, KLayout's Python module in `$PYTHON_EXE` (for the kit's PCells), a
+Python 3.11 `python3`, and `signoff`, the project's sign-off tool. The
+Makefile makes its own Python environment in build/venv from
+`requirements.txt`. Only a verdict whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 The main job runs the whole loop at the typical corner, prints its figures and
-writes the settling and law plots into doc/:
+writes the settling and law plots into build/main:
 
     make main
 
-The tests run the measurement tests with pytest, then `signoff run` on each
-configuration in signoff/, then print the pending list:
+The tests run the measurement tests with pytest, draw the core and measure
+its kit rules, then run `signoff run` on each configuration in signoff/, then
+print the pending list:
 
     make test
 
-`.ci/run` installs what it uses and calls `make test`. The whole run takes
-about 8 minutes on 8 cores.
+`.ci/run` installs what it uses and calls `make test`.
+
+Other targets: `make plots` remakes the committed plots in doc/, `make layout`
+draws the core into build/gds/agc_core.gds, `make layout-png` remakes
+doc/core_layout.png, `make kitrules` measures LU.b and the wide-line spacing
+on the drawn core, `make shares` runs the law with mismatch on one device
+group at a time, and `make crossings` runs the block benches at the crossings
+of the specification's ranges and writes doc/crossings.rst.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, agc_top.spice wires them. agc_core.spice is typed out by agc_core_netlist.py |
-| benches/ | ngspice testbenches, named as in signoff/agc.toml |
+| layout/ | the gain core's drawing (gdstk, the kit's PCells through KLayout) and the kit-rule measurement |
+| benches/ | ngspice testbenches, named as in signoff/agc.toml, and the crossings configuration |
 | agc/ | measurements (agc.measure), bench figures (agc.post) and the loop equations (agc.loop) |
-| scripts/ | gm/ID tables (gmid.py, `make gmid`) and the plots (plots.py) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares and crossings |
+| signoff/ | the macro's configuration (agc.toml), the drawn core's (core.toml), the locked limits and the pending list |
 | doc/ | architecture, design review, design failures |
-| tests/ | pytest tests of the measurements and the loop equations |
+| tests/ | pytest tests, small layout cases in tests/cases, the planted layout fault in tests/faults |
 
 The gm/ID tables (`make gmid`) sweep sg13_lv nmos and pmos at tt, ss at
 -20 C and ff at 85 C from L = 0.13 to 10 um, and the size comments in the cells
