@@ -36,29 +36,36 @@ last line is `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure comes from the schematic (no layout is extracted yet), from
-`signoff run signoff/agc.toml` at the corners of the locked limits (tt: 1.2 V,
-27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V, 85 C). The core rows run
-at -20 and 85 C at each corner.
+The figures below come from single-corner runs of this work,
+`signoff sim signoff/agc.toml BENCH --corner C`, at the corners of the locked
+limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V,
+85 C). The core rows run at -20 and 85 C at each corner. "Extracted" means
+that the gain core was the netlist extracted from its drawn layout and the
+other blocks were schematics, "schematic" that every block was. The verdict
+of the whole configuration is the last line of `make test`.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Gain range within 1.0 dB of a line | at least 24 dB | 31.4 dB (85 C) | 31.2 dB (ff_hot, 85 C) | met |
-| Gain range within 0.5 dB (stretch) | at least 30 dB | 26.2 dB (85 C) | 26.2 dB (tt, 85 C) | missed |
-| -3 dB bandwidth at maximum gain | at least 10 MHz | 14.6 MHz (85 C) | 14.5 MHz (ss_cold, 85 C) | met |
-| Law error with mismatch, 30 samples | at most 1.0 dB | 2.80 dB | | missed |
-| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.07 to +0.07 dB | -2.44 dB (ff_hot) | missed |
-| Settled amplitude at mid-span, typical | ±0.1 dB | +0.008 dB | | met |
-| Settled amplitude, 10 mismatch samples | ±1.4 dB | -24.1 dB (one sample at the lower clamp) | | missed |
-| THD at mid-span (stretch) | below 1% | 1.15% | | missed |
-| Supply current | at most 1.0 mA | 0.73 mA | | met |
-| Enable to within 1 dB | at most 10 us | 3.6 us | 4.75 us (ss_cold) | met |
-| Settling after a 1 to 10 uA step | at most 5 us | 2.25 us | 3.25 us (ss_cold) | met |
-| Overshoot after the step | at most 1.0 dB | 0.19 dB | 0.20 dB (ff_hot) | met |
-| Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
-| Phase margin of the local loops | at least 45 deg | 65.3 deg | 58.9 deg (ss_cold), none at ff_hot | missed, one loop not probed |
-| Start-up after a supply ramp | at most 5 us | 0.29 us | 0.72 us (ss_cold) | met |
-| Release, 10 to 1 uA (recorded only) | | 6.6 us | 8.9 us (ff_hot) | |
+| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB worst (tt, 85 C, before the bias-line capacitors) | extracted | met |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.3 MHz worst (ff_hot, 85 C) | extracted | met |
+| Law error with mismatch, 30 samples | at most 1.0 dB | 0.42 dB in the first 20 samples | extracted | met in those |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.33 to +0.52 dB over corners | schematic | met |
+| Settled amplitude at mid-span, typical | ±0.1 dB | -0.009 dB | extracted | met |
+| Settled amplitude, 10 mismatch samples | ±1.4 dB | +1.44 dB in one sample at 1 uA | extracted | missed |
+| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | about 1 uA | extracted | missed |
+| Supply current | at most 1.0 mA | 0.74 mA | extracted | met |
+| Enable to within 1 dB | at most 10 us | 7.75 us (ss_cold) | extracted | met |
+| Settling after a 1 to 10 uA step | at most 5 us | 4.0 us (ss_cold) | schematic | met |
+| Overshoot after the step | at most 1.0 dB | 0.66 dB (ff_hot) | schematic | met |
+| Power-down current, IREF flowing | at most 1 uA | 0.26 uA (ff_hot) | schematic | met |
+| Phase margin of the local loops | at least 45 deg | 81.6 deg worst at ff_hot, no value at ss_cold | extracted | missed |
+| VCM replica's loop gain | at least 5 | 1.18 (ff_hot) | extracted | missed |
+| Start-up after a supply ramp | at most 5 us | 1.6 us (ss_cold) | extracted | met |
+
+The drawn core measures 290.9 by 111.5 um (32,400 um², the LVS check's
+figure). `make kitrules` finds its worst LU.b tie distance at 6.0 um (limit
+20 um) and its least wide-line space at 0.80 um on Metal2 to 5 (limits 0.24
+and 0.6 um).
 
 The 20 dB step on the loop equations (`make loop`, model) settles in 1.25 us
 with no undershoot at ζ = 1.2, and in 1.75 us at 0.8 times the speed.
