@@ -70,6 +70,9 @@ and 0.6 um).
 The 20 dB step on the loop equations (`make loop`, model) settles in 1.25 us
 with no undershoot at ζ = 1.2, and in 1.75 us at 0.8 times the speed.
 
+The two plots below were made from the first cut's run on the schematic and
+have not been remade since (`make plots`).
+
 ![Input steps at the typical corner](doc/step_tt.png)
 
 ![Gain law at the typical corner](doc/law_tt.png)
