@@ -36,31 +36,35 @@ last line is `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from single-corner runs of this work,
-`signoff sim signoff/agc.toml BENCH --corner C`, at the corners of the locked
-limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff, 1.32 V,
-85 C). The core rows run at -20 and 85 C at each corner. "Extracted" means
-that the gain core was the netlist extracted from its drawn layout and the
-other blocks were schematics, "schematic" that every block was. The verdict
-of the whole configuration is the last line of `make test`.
+The figures below come from `signoff run signoff/agc.toml` inside `.ci/run`
+in a fresh clone of commit 9e4b0df with an empty HOME, at the corners of the
+locked limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff,
+1.32 V, 85 C). The core rows run at -20 and 85 C at each corner. In every run
+the gain core is the netlist extracted from its drawn layout and the other
+blocks are schematics. The step figures at each corner and the mismatch
+samples are from the same run.
 
-| Row | Limit | Figure | Source | Status |
+| Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB worst (tt, 85 C, before the bias-line capacitors) | extracted | met |
-| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.3 MHz worst (ff_hot, 85 C) | extracted | met |
-| Law error with mismatch, 30 samples | at most 1.0 dB | 0.42 dB in the first 20 samples | extracted | met in those |
-| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.33 to +0.52 dB over corners | schematic | met |
-| Settled amplitude at mid-span, typical | ±0.1 dB | -0.009 dB | extracted | met |
-| Settled amplitude, 10 mismatch samples | ±1.4 dB | +1.44 dB in one sample at 1 uA | extracted | missed |
-| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | about 1 uA | extracted | missed |
-| Supply current | at most 1.0 mA | 0.74 mA | extracted | met |
-| Enable to within 1 dB | at most 10 us | 7.75 us (ss_cold) | extracted | met |
-| Settling after a 1 to 10 uA step | at most 5 us | 4.0 us (ss_cold) | schematic | met |
-| Overshoot after the step | at most 1.0 dB | 0.66 dB (ff_hot) | schematic | met |
-| Power-down current, IREF flowing | at most 1 uA | 0.26 uA (ff_hot) | schematic | met |
-| Phase margin of the local loops | at least 45 deg | 81.6 deg worst at ff_hot, no value at ss_cold | extracted | missed |
-| VCM replica's loop gain | at least 5 | 1.18 (ff_hot) | extracted | missed |
-| Start-up after a supply ramp | at most 5 us | 1.6 us (ss_cold) | extracted | met |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 12.0 MHz (85 C) | 11.7 MHz (ff_hot, 85 C) | met |
+| Law error with mismatch, 30 samples | at most 1.0 dB | 0.44 dB | | met |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.09 to +0.04 dB | +0.51 dB (ff_hot, 10 uA) | met |
+| Settled amplitude at mid-span, typical | ±0.1 dB | -0.011 dB | | met |
+| Settled amplitude, 10 mismatch samples | ±1.4 dB | -1.31 to +1.58 dB | | missed |
+| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 1.06 uA (1 uA), 0.84 uA (10 uA) | | missed |
+| Supply current at mid-span | at most 1.0 mA | 0.74 mA | | met |
+| Enable to within 1 dB | at most 10 us | 4.0 us | 7.75 us (ss_cold) | met |
+| Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.75 us (ss_cold) | met |
+| Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.39 dB (ff_hot) | met |
+| Power-down current, IREF flowing | at most 1 uA | | 0.27 uA (ff_hot) | met |
+| Phase margin of the local loops | at least 45 deg | 64.7 deg | no value at ss_cold | missed |
+| VCM replica's loop gain | at least 5 | | 1.18 (ff_hot) | missed |
+| Start-up after a supply ramp | at most 5 us | | 1.54 us worst | met |
+
+Gain range, the wide-line and the remaining rows of the run are in its table,
+build/signoff/agc/spec/table.md, after `make test`. In a single-corner run of
+this work (`signoff sim signoff/agc.toml law`, extracted core, before the
+bias-line capacitors) the gain range was 32.8 dB or more (limit 24 dB).
 
 The drawn core measures 290.9 by 111.5 um (32,400 um², the LVS check's
 figure). `make kitrules` finds its worst LU.b tie distance at 6.0 um (limit
