@@ -61,10 +61,17 @@ samples are from the same run.
 | VCM replica's loop gain | at least 5 | | 1.18 (ff_hot) | missed |
 | Start-up after a supply ramp | at most 5 us | | 1.54 us worst | met |
 
-Gain range, the wide-line and the remaining rows of the run are in its table,
-build/signoff/agc/spec/table.md, after `make test`. In a single-corner run of
-this work (`signoff sim signoff/agc.toml law`, extracted core, before the
-bias-line capacitors) the gain range was 32.8 dB or more (limit 24 dB).
+| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.3 dB (ff_hot, 85 C); no value at ss_cold, -20 C | open |
+
+The law sweep at ss_cold, -20 C reaches every operating point only through
+ngspice's transient fallback and did not finish within its 30 minutes, so the
+gain range and the VTOP spare have no value there (signoff/pending). That run
+ended `SIGNOFF FAIL` on those two rows, which were not yet in the pending list;
+they are now. `.ci/run` took 2,661 s (44 minutes) on 8 cores, and the
+configuration of the drawn core was not reached because the make loop stops at
+the first failing configuration. Its DRC, LVS and fault checks were run on
+their own (`signoff run signoff/core.toml --only drc,lvs` and `--only faults`),
+both passing.
 
 The drawn core measures 290.9 by 111.5 um (32,400 um², the LVS check's
 figure). `make kitrules` finds its worst LU.b tie distance at 6.0 um (limit
