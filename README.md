@@ -60,8 +60,8 @@ samples are from the same run.
 | Phase margin of the local loops | at least 45 deg | 64.7 deg | no value at ss_cold | missed |
 | VCM replica's loop gain | at least 5 | | 1.18 (ff_hot) | missed |
 | Start-up after a supply ramp | at most 5 us | | 1.54 us worst | met |
-
 | Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.3 dB (ff_hot, 85 C); no value at ss_cold, -20 C | open |
+
 
 The law sweep at ss_cold, -20 C reaches every operating point only through
 ngspice's transient fallback and did not finish within its 30 minutes, so the
