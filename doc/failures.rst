@@ -81,6 +81,24 @@ VCM replica sink in triode at ff_hot
    ss, -20 C, so that the bandwidth row read 8.1 MHz. The sink was returned
    to 2u/2u.
 
+Dip near 10 MHz at maximum gain
+   At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,
+   and small sizes at the input moved the bandwidth between 8 and 23 MHz. PC
+   comes from about 80 kΩ in the bias block and carries 52 cascodes in the
+   core, whose gate capacitance put the later stages' swing on PC and fed it
+   back into every copy. 2 pF from PC to VDD inside the core removed the dip.
+
+Bias lines carried the detector's and the buffer's signal
+   With the reworked detector the bandwidth at ff, 85 C fell from 11.9 to
+   9.4 MHz on the extracted core, because gate charge put signal on PB and
+   NB, which feed the OUT sources. 2 pF on each bias line in the generator
+   brought it to 11.3 MHz.
+
+Input follower's gate followed IN
+   With 0.9 pF on VB the cascodes on VB made it follow IN above 2 MHz, and on
+   the extracted core the input loop's gain peaked at 16 with its phase
+   running through 180 degrees. 1.9 pF keeps VB quiet.
+
 Stability bench left the input tone on
    The stability bench inherited the core stimulus's AC input source, so every
    loop's injection shared the analysis with a second source. The input source
