@@ -150,9 +150,10 @@ def stability(folder):
     for path in paths:
         table = measure.read_table(path, ["frequency", "t_re", "t_im"])
         margin = measure.phase_margin(table["frequency"], table["t_re"] + 1j * table["t_im"])
+        loop = path.stem.removeprefix("loop_")
         figures["phase_margin_deg"].append(margin)
-        figures[path.stem.removeprefix("loop_") + "_pm_deg"] = margin
-        figures[path.stem.removeprefix("loop_") + "_dc_gain"] = float(abs(table["t_re"][0] + 1j * table["t_im"][0]))
+        figures[loop + "_pm_deg"] = margin
+        figures[loop + "_dc_gain"] = float(abs(table["t_re"][0] + 1j * table["t_im"][0]))
     return figures
 
 

@@ -194,3 +194,16 @@ def test_bandwidth_without_its_operating_point_check_fails(tmp_path):
     (tmp_path / "op_check.txt").write_text("ib iref vtop in icore\n1 2 3 4 5\n1 2 3 x 5\n")
     with pytest.raises(MeasureError):
         post.bandwidth(tmp_path)
+
+
+def test_stability_reports_each_loop_gain_at_its_lowest_frequency(tmp_path):
+    write_operating_point(tmp_path)
+    frequency = np.logspace(3, 9, 241)
+    s = 2j * np.pi * frequency
+    for name, gain in (("first", 10.0), ("second", 3.0)):
+        loop = gain / ((1 + s / 1e5) * (1 + s / 1e8))
+        write(tmp_path / f"loop_{name}.txt", {"frequency": frequency, "t_re": loop.real, "t_im": loop.imag})
+    figures = post.stability(tmp_path)
+    assert figures["first_dc_gain"] == pytest.approx(10.0, rel=0.01)
+    assert figures["second_dc_gain"] == pytest.approx(3.0, rel=0.01)
+    assert len(figures["phase_margin_deg"]) == 2
