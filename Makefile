@@ -55,7 +55,7 @@ shares: env
 	$(PYTHON) scripts/mismatch_shares.py
 
 # block benches at the crossings of the specification's ranges, outside CI
-crossings: gmid netlists
+crossings: gmid netlists layout
 	$(PYTHON) scripts/crossings.py
 
 # gain core layout from its netlist and the kit's PCells, with a picture for doc/
