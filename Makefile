@@ -39,16 +39,20 @@ loop: env
 	$(PYTHON) -m agc.loop
 
 # whole loop at tt: settled amplitude and the 20 dB step, plots under build/main
-main: gmid
+main: gmid netlists layout
 	$(SIGNOFF) sim signoff/agc.toml amplitude step law --corner tt --samples 0 --out build/main
 	$(PYTHON) scripts/plots.py law --run build/main --out build/main/law_tt.png
 	$(PYTHON) scripts/plots.py step --run build/main --out build/main/step_tt.png
 
-# the committed datasheet plots, from a run of their own
-plots: gmid
-	$(SIGNOFF) sim signoff/agc.toml amplitude step law --corner tt --samples 0 --out build/plots
-	$(PYTHON) scripts/plots.py law --run build/plots --out doc/law_tt.png
-	$(PYTHON) scripts/plots.py step --run build/plots --out doc/step_tt.png
+# the committed datasheet plots, from a run of their own at every corner
+# (make plots PLOTRUN=build/signoff/agc takes them from a signoff run instead)
+PLOTRUN ?= build/plots
+plots: gmid netlists layout
+	if [ "$(PLOTRUN)" = build/plots ]; then $(SIGNOFF) sim signoff/agc.toml law bandwidth step enable --samples 0 --out build/plots; fi
+	$(PYTHON) scripts/plots.py law --run $(PLOTRUN) --out doc/law.png
+	$(PYTHON) scripts/plots.py bandwidth --run $(PLOTRUN) --out doc/bandwidth.png
+	$(PYTHON) scripts/plots.py step --run $(PLOTRUN) --out doc/step_tt.png
+	$(PYTHON) scripts/plots.py enable --run $(PLOTRUN) --out doc/enable_tt.png
 
 # law error with mismatch on one device group at a time, outside CI
 shares: env

@@ -14,11 +14,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agc import measure, post  # noqa: E402
 
 
-def find(run, bench, name):
-    matches = sorted(Path(run).glob(f"**/{bench}/*/{name}"))
+def find(run, bench, name, corner="tt"):
+    """The bench's output at the corner (its first temperature where there are several)."""
+    matches = sorted(path for path in Path(run).glob(f"**/{bench}/*/{name}")
+                     if path.parent.name == corner or path.parent.name.startswith(corner + "_"))
     if not matches:
-        sys.exit(f"plots: no {name} of bench {bench} under {run}")
+        sys.exit(f"plots: no {name} of bench {bench} at {corner} under {run}")
     return matches[0]
+
+
+def every(run, bench, name):
+    paths = sorted(Path(run).glob(f"**/{bench}/*/{name}"))
+    if not paths:
+        sys.exit(f"plots: no {name} of bench {bench} under {run}")
+    return paths
 
 
 def step(run, out):
@@ -33,38 +42,70 @@ def step(run, out):
     level.set_ylabel("envelope (dB re 5 uA)")
     level.set_xlabel("time (us)")
     level.set_ylim(-25, 25)
-    figure.suptitle(f"Input steps 1 to 10 to 1 uA peak, 2 MHz, schematic ({path.parent.name})")
+    figure.suptitle(f"Input steps 1 to 10 to 1 uA peak, 2 MHz, extracted core ({path.parent.name})")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"plots: wrote {out} from {path}")
 
 
 def law(run, out):
-    paths = sorted(Path(run).glob("**/law/*/law.txt"))
-    if not paths:
-        sys.exit(f"plots: no law.txt of bench law under {run}")
+    paths = every(run, "law", "law.txt")
     figure, axis = plt.subplots(figsize=(6, 4))
     for path in paths:
         table = measure.read_table(path, ["ictl", "gain_db", "io"])
         x = 2 * (table["ictl"] - table["io"]) / table["io"]
-        axis.plot(x, table["gain_db"], marker=".", label=path.parent.name)
+        axis.plot(x, table["gain_db"], marker=".", markersize=3, label=path.parent.name)
     axis.legend()
     axis.axvspan(-0.4, 2.8, color="0.92")
     axis.set_xlabel("x = 2 Ic / Io")
     axis.set_ylabel("OUT / IN (dB)")
-    axis.set_title("Gain law of the core loaded by the buffer, schematic")
+    axis.set_title("Gain law of the core loaded by the buffer, extracted core")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"plots: wrote {out} from {len(paths)} runs")
 
 
+def bandwidth(run, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for path in every(run, "bandwidth", "bandwidth.txt"):
+        table = measure.read_table(path, ["frequency", "gain_db"])
+        axis.semilogx(table["frequency"], table["gain_db"], label=path.parent.name)
+    axis.axvline(10e6, color="0.6", linestyle=":")
+    axis.legend()
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("OUT / IN (dB)")
+    axis.set_title("Response at maximum gain (x = 2.8), extracted core")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out}")
+
+
+def enable(run, out):
+    path = find(run, "enable", "enable.txt")
+    table = measure.read_table(path, ["time", "iout"])
+    centres, amplitudes = measure.envelope(table["time"], table["iout"], post.PERIOD, stride=post.PERIOD / 4)
+    figure, (wave, level) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    wave.plot(table["time"] * 1e6, table["iout"] * 1e6, linewidth=0.3)
+    wave.axvline(post.ENABLE_AT * 1e6, color="0.6", linestyle=":")
+    wave.set_ylabel("OUT (uA)")
+    level.plot(centres * 1e6, 20 * np.log10(np.maximum(amplitudes, 1e-12) / post.TARGET_PK))
+    level.axhspan(-1, 1, color="0.9")
+    level.set_ylim(-25, 10)
+    level.set_ylabel("envelope (dB re 5 uA)")
+    level.set_xlabel("time (us)")
+    figure.suptitle(f"Enable with the input on, 2 MHz, extracted core ({path.parent.name})")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out} from {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["step", "law"])
+    parser.add_argument("plot", choices=["step", "law", "bandwidth", "enable"])
     parser.add_argument("--run", required=True, help="folder of a signoff sim run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
-    {"step": step, "law": law}[args.plot](args.run, args.out)
+    {"step": step, "law": law, "bandwidth": bandwidth, "enable": enable}[args.plot](args.run, args.out)
 
 
 if __name__ == "__main__":
