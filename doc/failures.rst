@@ -283,3 +283,14 @@ Reference current lost in its shunt
    the pin, and the law bench's x axis was offset. The benches now take the
    reference from one include, a 3.91 uA source trimmed for a 5.0 uA typical
    output, and the law benches take Io from the current that reaches the pin.
+
+Drawn core's own configuration failed its bandwidth row
+   The bandwidth row of the drawn core's configuration ran the macro's
+   bandwidth bench, which also needs the bias generator, the buffer and the
+   detector. Those blocks are not drawn, so the row could be met only on their
+   schematics and the configuration failed in CI. The row now runs a bench of
+   the core alone, fed by ideal stand-ins for the bias lines at their typical
+   currents and with its output held at the buffer's input voltage:
+   11.8 MHz at tt, 85 C on the extracted core (``signoff sim signoff/core.toml
+   core_bandwidth --corner tt``). The loaded core over the generator's drift
+   stays the macro's bandwidth row.
