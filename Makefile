@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env netlists gmid loop main plots shares crossings layout layout-png kitrules test pytest signoff pending clean
+.PHONY: all env netlists gmid loop main plots shares crossings model-sweeps model-compare layout layout-png kitrules test pytest signoff pending clean
 
 all: gmid netlists
 
@@ -57,6 +57,14 @@ shares: env
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: gmid netlists layout
 	$(PYTHON) scripts/crossings.py
+
+# Verilog-A model fitted at each corner, then its long sweeps, outside CI
+model-sweeps: gmid netlists layout
+	$(PYTHON) scripts/model_sweeps.py --out doc/model
+
+# the model's loop against the transistor benches at tt, outside CI
+model-compare: gmid netlists layout
+	$(PYTHON) scripts/model_compare.py --out doc/model/compare_tt.csv
 
 # gain core layout from its netlist and the kit's PCells, with a picture for doc/
 layout: build/gds/agc_core.gds

@@ -27,7 +27,9 @@ Every block is on transistors and the loop is closed. The gain core is drawn
 by a gdstk script (``make layout``, 32,400 um², 290.9 by 111.5 um) and passes
 the kit's DRC and LVS in its own configuration, signoff/core.toml, and every
 bench of signoff/agc.toml simulates its extracted netlist. The other blocks
-are schematics. There is no Verilog-A model yet. What is not met or not built
+are schematics. A Verilog-A model of the macro (model/agc.va) is fitted at
+each corner to runs of the blocks and compared with the extracted core's gain
+law by the `model` bench (see [doc/model.rst](doc/model.rst)). What is not met or not built
 stands in [signoff/pending](signoff/pending), with its best figure and its
 reason. `signoff` is the project's sign-off tool, and only a verdict whose
 last line is `SIGNOFF PASS` is signed off.
@@ -116,7 +118,11 @@ draws the core into build/gds/agc_core.gds, `make layout-png` remakes
 doc/core_layout.png, `make kitrules` measures LU.b and the wide-line spacing
 on the drawn core, `make shares` runs the law with mismatch on one device
 group at a time, and `make crossings` runs the block benches at the crossings
-of the specification's ranges and writes doc/crossings.rst.
+of the specification's ranges and writes doc/crossings.rst. `make
+model-sweeps` fits the Verilog-A model at each corner and writes its long
+sweeps (settled output, steps and enable time against input) into doc/model,
+and `make model-compare` runs the model's loop beside the transistor
+amplitude and step benches at tt and writes doc/model/compare_tt.csv.
 
 ## Files
 
@@ -124,11 +130,12 @@ of the specification's ranges and writes doc/crossings.rst.
 |---|---|
 | cells/ | one SPICE subcircuit a block, agc_top.spice wires them. agc_core.spice is typed out by agc_core_netlist.py |
 | layout/ | the gain core's drawing (gdstk, the kit's PCells through KLayout) and the kit-rule measurement |
-| benches/ | ngspice testbenches, named as in signoff/agc.toml, and the crossings configuration |
-| agc/ | measurements (agc.measure), bench figures (agc.post) and the loop equations (agc.loop) |
-| scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares and crossings |
+| benches/ | ngspice testbenches, named as in signoff/agc.toml, the crossings configuration, and the model's block benches (benches/model) |
+| agc/ | measurements (agc.measure), bench figures (agc.post), the loop equations (agc.loop), and the model's fit (agc.model_fit) and bench (agc.model_bench) |
+| model/ | the Verilog-A model of the macro |
+| scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares, crossings, and the model's sweeps and comparison |
 | signoff/ | the macro's configuration (agc.toml), the drawn core's (core.toml), the locked limits and the pending list |
-| doc/ | architecture, design review, design failures |
+| doc/ | architecture, design review, design failures, the model (model.rst) and its sweeps (doc/model) |
 | tests/ | pytest tests, small layout cases in tests/cases, the planted layout fault in tests/faults |
 
 The gm/ID tables (`make gmid`) sweep sg13_lv nmos and pmos at tt, ss at
