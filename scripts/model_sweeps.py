@@ -20,10 +20,10 @@ CORNERS = {"tt": (1.2, 27), "ss_cold": (1.08, -20), "ff_hot": (1.32, 85)}
 PERIOD = 1 / model_bench.TONE_HZ
 ENABLE_AT = 1.01e-6
 STEP_LEVELS = (1e-6, 3.162e-6, 10e-6)
-STEP_AT = 15.01e-6
-STEP_STOP = 30e-6
-SWEEP_STOP = 14e-6
-ENABLE_STOP = 14e-6
+STEP_AT = 25.01e-6
+STEP_STOP = 45e-6
+SWEEP_STOP = 30e-6
+ENABLE_STOP = 30e-6
 
 
 def commit():
