@@ -198,7 +198,6 @@ def integrator_fit(folder):
     if not 0 < low < 1.2 < 1.8 < high:
         raise MeasureError(f"clamps at {low:.3g} and {high:.3g} Io do not hold the window 1.2 to 1.8 Io")
     woken = crossing(time, ratio, high / 2, 0.0, falling=False)
-    margin = 0.02 * (high - low)
 
     sweep = measure.read_table(folder / "error.txt", ["v-sweep", "error"])
     limit = model_fit.error_limit(sweep["v-sweep"], sweep["error"], balance)
@@ -206,16 +205,17 @@ def integrator_fit(folder):
     def limited(error):
         return error / (1 + (error / limit) ** SHARPNESS) ** (1 / SHARPNESS)
 
-    rates, leaves = {}, {}
+    rates, returns = {}, {}
     for name, (start, level), falling in (("large", FALL_LARGE, True), ("up", RISE, False),
                                           ("down", FALL_SMALL, True)):
         first = crossing(time, ratio, 2.0 if falling else 1.2, start, falling)
         second = crossing(time, ratio, 1.4 if falling else 1.8, first, falling)
-        rates[name] = 0.6 * 1.5 / (second - first) / limited(abs(balance - level))
-        if name != "down":
-            leaves[name] = crossing(time, ratio, high - margin if falling else low + margin, start, falling) - start
+        slope = 0.6 / (second - first)
+        rates[name] = 1.5 * slope / limited(abs(balance - level))
+        # The clamp lets go late and ICTL then jumps onto its ramp, so the
+        # overrun is taken from the ramp drawn back to the clamp.
+        returns[name] = ((first - (high - 2.0) / slope if falling else first - (1.2 - low) / slope) - start) * slope
 
-    # the state travels past a clamp until its catch holds it, and must come back first
     return {
         "balance": balance,
         "wi_down": rates["down"],
@@ -223,8 +223,8 @@ def integrator_fit(folder):
         "err_limit": limit,
         "clamp_low": low,
         "clamp_high": high,
-        "overrun_high": max(0.0, leaves["large"] * rates["large"] * limited(abs(balance - 10)) / 1.5 - margin),
-        "overrun_low": max(0.0, leaves["up"] * rates["up"] * limited(balance) / 1.5 - margin),
+        "overrun_high": max(0.0, returns["large"]),
+        "overrun_low": max(0.0, returns["up"]),
         "t_wake": max(woken - ENABLE_AT, 1e-9),
         "wi_large": rates["large"],
         "iref_pin": float(np.mean(table["iref_pin"][time > 1e-6])),

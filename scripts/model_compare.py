@@ -42,6 +42,17 @@ def model_step(run):
             "release_us": 1e6 * figures["release"]}
 
 
+def model_enable(run):
+    """The enable bench's timeline on the model: mid-span tone, EN rising at 1 us."""
+    body = (model_sweeps.enable_line(post.ENABLE_AT) + model_bench.reference_and_load(0)
+            + f"iin0 in_src0 0 sin(0 {MID_SPAN} 2meg)\nn0 vdd 0 en in0 vcm0 iref0 out0 agcmodel")
+    table = model_sweeps.run_model(run, "compare_enable", "tt", body, post.ENABLE_STOP, 1)
+    centres, amplitudes = measure.envelope(table["time"], table["iout0"], post.PERIOD, start=post.ENABLE_AT,
+                                           stride=post.PERIOD / 4)
+    final = float(amplitudes[centres > post.ENABLE_STOP - 3e-6].mean())
+    return 1e6 * measure.settling(centres, amplitudes, post.ENABLE_AT, final, 1.0)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/model_compare")
@@ -53,14 +64,16 @@ def main():
         if not args.skip_runs:
             signoff_sim("amplitude", runs / "amplitude", ["--at", f"iin_pk={MID_SPAN}"])
             signoff_sim("step", runs / "step")
+            signoff_sim("enable", runs / "enable")
         run = model_sweeps.fit("tt", runs, args.skip_runs)
         amplitude = post.amplitude(only(runs / "amplitude", "spec/amplitude/tt*"), MID_SPAN)
         step = post.step(only(runs / "step", "spec/step/tt*"))
+        enable = post.enable(only(runs / "enable", "spec/enable/tt*"))
         # the amplitude bench's own window, 11 to 14 us, and a settled one
         settled, thd = model_bench.model_settled(run, 1.2, 27, stop=14e-6)
         late, _ = model_bench.model_settled(run, 1.2, 27)
         model = {"settled_db": measure.to_db(settled, post.TARGET_PK), "late_db": measure.to_db(late, post.TARGET_PK),
-                 "thd_pct": thd, **model_step(run)}
+                 "thd_pct": thd, "enable_us": model_enable(run), **model_step(run)}
     except MeasureError as error:
         sys.exit(f"compare: {error}")
 
@@ -71,8 +84,9 @@ def main():
         ("1 to 10 uA step, settling to 1 dB (us)", step["settle_us"], model["settle_us"]),
         ("1 to 10 uA step, overshoot (dB)", step["overshoot_db"], model["overshoot_db"]),
         ("10 to 1 uA release to 1 dB (us)", step["release_us"], model["release_us"]),
+        ("enable to within 1 dB at mid-span (us)", enable["settle_us"], model["enable_us"]),
     ]
-    lines = [f"# transistors (extracted core) from signoff sim amplitude and step at tt under {args.runs};",
+    lines = [f"# transistors (extracted core) from signoff sim amplitude, step and enable at tt under {args.runs};",
              f"# model fitted by the model bench at tt under {args.runs}/tt; commit {model_sweeps.commit()}",
              "figure,transistors,model"]
     lines += [f"{name},{reference:.4g},{value:.4g}" for name, reference, value in rows]
