@@ -79,7 +79,7 @@ def main():
 
     rows = [
         ("settled output at mid-span (dB re 5 uA)", amplitude["settled_mid_db"], model["settled_db"]),
-        ("model alone: output at mid-span from 27 to 30 us (dB re 5 uA)", float("nan"), model["late_db"]),
+        ("model alone: output at mid-span from 27 to 30 us (dB re 5 uA)", None, model["late_db"]),
         ("THD at mid-span (%)", amplitude["thd_pct"], model["thd_pct"]),
         ("1 to 10 uA step, settling to 1 dB (us)", step["settle_us"], model["settle_us"]),
         ("1 to 10 uA step, overshoot (dB)", step["overshoot_db"], model["overshoot_db"]),
@@ -89,7 +89,7 @@ def main():
     lines = [f"# transistors (extracted core) from signoff sim amplitude, step and enable at tt under {args.runs};",
              f"# model fitted by the model bench at tt under {args.runs}/tt; commit {model_sweeps.commit()}",
              "figure,transistors,model"]
-    lines += [f"{name},{reference:.4g},{value:.4g}" for name, reference, value in rows]
+    lines += [f"{name},{'' if reference is None else f'{reference:.4g}'},{value:.4g}" for name, reference, value in rows]
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
