@@ -113,6 +113,49 @@ The fitted parameters of a run are in ``model_params.inc`` of its folder
 (build/signoff/agc/spec/model/CORNER under ``signoff run``), beside the
 compiled ``agc.osdi``.
 
+Results
+-------
+
+The figures below come from the model bench as ``make model-sweeps`` ran it
+(``signoff sim signoff/agc.toml model --corner CORNER``, one corner at a
+time) at commit 57abfa8, with the core extracted from its drawn layout and
+the other blocks as schematics. CPU is that of ngspice and OpenVAF inside
+the bench, which prints it.
+
+=======  ==============  ===================  =============  ========  =========
+Corner   law_error_db    error on the fitted  settled_ua     THD (%)   CPU (s)
+         (limit 0.5 dB)  steps (dB)           (4.21 to 5.94)
+=======  ==============  ===================  =============  ========  =========
+tt       0.064           0.071                4.99           1.01      100
+ss_cold  0.072           0.084                5.12           2.12      90
+ff_hot   0.043           0.081                5.17           0.99      79
+=======  ==============  ===================  =============  ========  =========
+
+At tt the model's loop was run beside the transistor benches (``signoff sim
+signoff/agc.toml amplitude --corner tt --at iin_pk=3.162e-6``, ``step`` and
+``enable``, each run once with the extracted core), with the benches' own
+timelines and windows. The table is doc/model/compare_tt.csv, which ``make
+model-compare`` writes.
+
+==========================================  ===========  =====
+Figure at tt                                Transistors  Model
+==========================================  ===========  =====
+settled output at mid-span (dB re 5 uA)     -0.009       -0.007
+THD at mid-span (%)                         0.87         1.01
+1 to 10 uA step, settling to 1 dB (us)      3.0          3.5
+1 to 10 uA step, overshoot (dB)             0.017        0.047
+10 to 1 uA release to 1 dB (us)             7.4          6.9
+enable to within 1 dB at mid-span (us)      4.0          4.75
+==========================================  ===========  =====
+
+The model's THD at mid-span is within a factor of 1.5 of the transistors',
+so amplitude.csv carries the model's THD against input. The model attacks
+0.5 to 0.75 us more slowly than the transistors. After a large error the
+transistor integrator leaves the top of its window faster than its rate at
+one IREF of error and its static error limit say, and the model does not
+describe that yet. The model's release is 0.5 us faster. Treat the model's
+settling and enable times as estimates within about 20%.
+
 Long sweeps
 -----------
 
