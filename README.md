@@ -93,8 +93,9 @@ have not been remade since (`make plots`).
 ## Using it
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its OSDI
-models, KLayout's Python module in `$PYTHON_EXE` (for the kit's PCells), a
-Python 3.11 `python3`, and `signoff`, the project's sign-off tool. The
+models, OpenVAF on the path (for the Verilog-A model), KLayout's Python module
+in `$PYTHON_EXE` (for the kit's PCells), a Python 3.11 `python3`, and
+`signoff`, the project's sign-off tool. The
 Makefile makes its own Python environment in build/venv from
 `requirements.txt`. Only a verdict whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -122,7 +123,7 @@ of the specification's ranges and writes doc/crossings.rst. `make
 model-sweeps` fits the Verilog-A model at each corner and writes its long
 sweeps (settled output, steps and enable time against input) into doc/model,
 and `make model-compare` runs the model's loop beside the transistor
-amplitude and step benches at tt and writes doc/model/compare_tt.csv.
+amplitude, step and enable benches at tt and writes doc/model/compare_tt.csv.
 
 ## Files
 
