@@ -42,7 +42,8 @@ CLAMP_HIGH_WINDOW = (2.2e-6, 2.45e-6)
 CLAMP_LOW_WINDOW = (6.5e-6, 6.95e-6)
 FALL_LARGE = (2.51e-6, 10.0)
 RISE = (7.01e-6, 0.0)
-FALL_SMALL = (15.01e-6, 2.0)
+REVERSAL_AT = 1.51e-6
+REVERSAL_WINDOWS = ((1.0e-6, 1.5e-6), (2.7e-6, 3.5e-6))
 
 # model runs
 SETTLE_STOP = 30e-6
@@ -205,28 +206,38 @@ def integrator_fit(folder):
     def limited(error):
         return error / (1 + (error / limit) ** SHARPNESS) ** (1 / SHARPNESS)
 
-    rates, returns = {}, {}
-    for name, (start, level), falling in (("large", FALL_LARGE, True), ("up", RISE, False),
-                                          ("down", FALL_SMALL, True)):
+    # rates and the error's lag from a reversal of one IREF inside the window
+    reversal = measure.read_table(folder / "reversal.txt", ["time", "ratio"])
+    down, up, lag = model_fit.reversal(reversal["time"], reversal["ratio"], REVERSAL_AT, *REVERSAL_WINDOWS)
+    wi_down = 1.5 * down / limited(1.0)
+    wi_up = 1.5 * up / limited(1.0)
+
+    # The clamp lets go late and ICTL then jumps onto its ramp, so the
+    # overrun is taken from the ramp drawn back to the clamp, less what the
+    # lag and the limit delay it by.
+    overruns, check = {}, {}
+    for name, (start, level), falling in (("large", FALL_LARGE, True), ("up", RISE, False)):
         first = crossing(time, ratio, 2.0 if falling else 1.2, start, falling)
         second = crossing(time, ratio, 1.4 if falling else 1.8, first, falling)
         slope = 0.6 / (second - first)
-        rates[name] = 1.5 * slope / limited(abs(balance - level))
-        # The clamp lets go late and ICTL then jumps onto its ramp, so the
-        # overrun is taken from the ramp drawn back to the clamp.
-        returns[name] = ((first - (high - 2.0) / slope if falling else first - (1.2 - low) / slope) - start) * slope
+        check[name] = 1.5 * slope / limited(abs(balance - level))
+        back = first - ((high - 2.0) if falling else (1.2 - low)) / slope
+        before = balance - (0.0 if falling else 10.0)
+        delay = model_fit.ramp_delay(lag, before, balance - level, limit, SHARPNESS, wi_up, wi_down)
+        overruns[name] = max(0.0, (back - start - delay) * slope)
 
     return {
         "balance": balance,
-        "wi_down": rates["down"],
-        "wi_up": rates["up"],
+        "wi_down": wi_down,
+        "wi_up": wi_up,
         "err_limit": limit,
+        "err_lag": lag,
         "clamp_low": low,
         "clamp_high": high,
-        "overrun_high": max(0.0, returns["large"]),
-        "overrun_low": max(0.0, returns["up"]),
+        "overrun_high": overruns["large"],
+        "overrun_low": overruns["up"],
         "t_wake": max(woken - ENABLE_AT, 1e-9),
-        "wi_large": rates["large"],
+        "wi_large": check["large"],
         "iref_pin": float(np.mean(table["iref_pin"][time > 1e-6])),
     }
 
@@ -363,6 +374,7 @@ def main(argv=None):
         "integrator_up_mrads": 1e-6 * parameters["wi_up"],
         "integrator_large_mrads": 1e-6 * integrator["wi_large"],
         "error_limit_iref": parameters["err_limit"],
+        "error_lag_us": 1e6 * parameters["err_lag"],
         "clamp_low_io": parameters["clamp_low"],
         "clamp_high_io": parameters["clamp_high"],
         "wake_us": 1e6 * parameters["t_wake"],

@@ -190,6 +190,58 @@ def error_limit(level, error, balance, linear=(0.0, 2.0)):
     return float(np.max((error[beyond] - zero) / slope))
 
 
+def reversal(time, value, switch, before, after):
+    """Slopes of a ramp that falls and then rises, and the lag of a first-order filter on the error.
+
+    before and after are the windows (start, stop) where each ramp is
+    straight. A lag τ on an error that steps from -1 to +1 at switch leaves
+    the rising line below the falling one at switch by
+    τ·(down·(1 - ln 2) + up·(1 + ln 2)). Returns (down, up, τ) with the
+    slopes as positive numbers a second.
+    """
+    time = _finite(time, "time")
+    value = _finite(value, "value")
+    if time.shape != value.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly and match the values")
+    lines = []
+    for start, stop in (before, after):
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 5 or not start < stop:
+            raise MeasureError(f"too few points between {start:.3g} and {stop:.3g} s")
+        lines.append(np.polyfit(time[inside], value[inside], 1))
+    down, up = -lines[0][0], lines[1][0]
+    if not (down > 0 and up > 0 and before[1] <= switch <= after[0]):
+        raise MeasureError("the ramp must fall before the switch and rise after it")
+    gap = np.polyval(lines[0], switch) - np.polyval(lines[1], switch)
+    lag = gap / (down * (1 - math.log(2)) + up * (1 + math.log(2)))
+    if lag < 0:
+        raise MeasureError(f"the rising ramp lies above the falling one ({gap:.3g})")
+    return float(down), float(up), float(lag)
+
+
+def ramp_delay(lag, before, after, limit, sharpness, up=1.0, down=1.0):
+    """Delay of the integrator's ramp after its error steps from before to after, through the lag and the limit.
+
+    Errors are in units of IREF. The rate's scale goes from down at -1 to up
+    at +1, as in the model. Returns the time by which the ramp trails one
+    that an instant error would give.
+    """
+    if not (lag >= 0 and limit > 0 and sharpness >= 1 and after != 0):
+        raise MeasureError("the ramp delay needs a lag, a limit and an error after the step")
+    if lag == 0:
+        return 0.0
+
+    def rate(error):
+        scale = 0.5 * (up + down) + 0.5 * (up - down) * min(1.0, max(-1.0, error))
+        return scale * error / (1 + abs(error / limit) ** sharpness) ** (1 / sharpness)
+
+    step = lag / 200
+    time = np.arange(0, 12 * lag, step)
+    filtered = after + (before - after) * np.exp(-time / lag)
+    travelled = np.sum([rate(error) for error in filtered]) * step
+    return float(time[-1] + step - travelled / rate(after))
+
+
 def model_card(name, parameters):
     """The .model line for ngspice, one parameter a continuation line."""
     lines = [f".model {name} agc"]

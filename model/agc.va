@@ -8,7 +8,7 @@ module agc(VDD, VSS, EN, IN, VCM, IREF, OUT);
     electrical VDD, VSS, EN, IN, VCM, IREF, OUT;
 
     // internal states, 1 V stands for 1 uA (wake: 1 V when enabled)
-    electrical core, avg, ctl, wake;
+    electrical core, avg, lag, ctl, wake;
 
     // pins
     parameter real vcm = 0.6;
@@ -42,13 +42,15 @@ module agc(VDD, VSS, EN, IN, VCM, IREF, OUT);
     parameter real kdet = 1;
     parameter real pdet = 5e6 from (0:inf);
 
-    // integrator: Io and the balance point against IREF, rates, error limit and its sharpness, clamps
+    // integrator: Io and the balance point against IREF, rates, error limit, its sharpness and the
+    // error's lag, clamps
     parameter real io_ratio = 1.5 from (0:inf);
     parameter real balance = 1;
     parameter real wi_down = 0.47e6 from (0:inf);
     parameter real wi_up = 0.47e6 from (0:inf);
     parameter real err_limit = 1e3 from (0:inf);
     parameter real err_sharpness = 8 from [1:inf);
+    parameter real err_lag = 0 from [0:inf);
     parameter real clamp_low = 0.8;
     parameter real clamp_high = 2.4;
 
@@ -64,7 +66,7 @@ module agc(VDD, VSS, EN, IN, VCM, IREF, OUT);
 
     real iin, iref, io, ictl, x, gain, tau, c2, scale, u, limited_input, shaped;
     real enable, en_pin, idet, rectified, error, limited, rate, pull, low, high, state, bottom, ceiling;
-    real held;
+    real held, lagged, share;
 
     analog function real softplus;
         input d, w;
@@ -131,15 +133,22 @@ module agc(VDD, VSS, EN, IN, VCM, IREF, OUT);
         I(avg) <+ V(avg) - enable * kdet * rectified;
         I(avg) <+ ddt(V(avg)) / pdet;
 
-        // integrator with a limited error, catches and the preset
+        // integrator with a lagged and limited error, catches and the preset
         bottom = low - overrun_low * io;
         ceiling = high + overrun_high * io;
         error = balance * iref - V(avg);
-        limited = error / pow(1 + pow(abs(error) / (err_limit * abs(iref) + 1e-3), err_sharpness), 1 / err_sharpness);
-        if (error > 0)
-            rate = wi_up * limited;
-        else
-            rate = wi_down * limited;
+        I(lag) <+ V(lag) - error;
+        I(lag) <+ err_lag * ddt(V(lag));
+        lagged = V(lag);
+        limited = lagged / pow(1 + pow(abs(lagged) / (err_limit * abs(iref) + 1e-3), err_sharpness), 1 / err_sharpness);
+        // blend the two rates over one IREF of error, because a switch at zero error
+        // would rectify the detector's ripple into an offset
+        share = lagged / (abs(iref) + 1e-3);
+        if (share > 1)
+            share = 1;
+        if (share < -1)
+            share = -1;
+        rate = (0.5 * (wi_up + wi_down) + 0.5 * (wi_up - wi_down) * share) * limited;
         pull = 1e9 * (softplus(bottom - state, 1e-3) - softplus(state - ceiling, 1e-3));
         held = enable * (rate + pull) + (1 - enable) * 1e8 * (ceiling - state);
         if (ictl_force > 0) begin

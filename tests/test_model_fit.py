@@ -186,3 +186,38 @@ def test_missing_block_run_fails(tmp_path):
     (tmp_path / "core.txt").write_text("time iout\n0 1\n1 2\n2 3\n")
     with pytest.raises(MeasureError):
         model_bench.core_fit(tmp_path)
+
+
+def lagged_ramp(lag, down, up, switch=1.5e-6, stop=3.5e-6, step=1e-9):
+    time = np.arange(0, stop, step)
+    value = np.empty_like(time)
+    state, filtered = 1.6, -1.0
+    for index, now in enumerate(time):
+        target = -1.0 if now < switch else 1.0
+        filtered += (target - filtered) * step / lag
+        state += step * (up if filtered > 0 else down) * filtered
+        value[index] = state
+    return time, value
+
+
+def test_reversal_gives_the_slopes_and_the_lag():
+    time, value = lagged_ramp(0.2e-6, 0.3e6, 0.33e6)
+    down, up, lag = model_fit.reversal(time, value, 1.5e-6, (1.0e-6, 1.5e-6), (2.7e-6, 3.5e-6))
+    assert down == pytest.approx(0.3e6, rel=0.01)
+    assert up == pytest.approx(0.33e6, rel=0.01)
+    assert lag == pytest.approx(0.2e-6, rel=0.02)
+
+
+def test_reversal_refuses_a_ramp_that_does_not_turn():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasureError):
+        model_fit.reversal(time, 1 + 0.3e6 * time, 1.5e-6, (1.0e-6, 1.5e-6), (2.3e-6, 3.0e-6))
+    with pytest.raises(MeasureError):
+        model_fit.reversal(time, 1 - 0.3e6 * time, 1.5e-6, (1.0e-6, 1.5e-6), (3.3e-6, 4.0e-6))
+
+
+def test_ramp_delay_of_a_plain_lag_is_the_lag():
+    assert model_fit.ramp_delay(0.2e-6, 0.0, -1.0, 1e3, 8) == pytest.approx(0.2e-6, rel=0.02)
+    assert model_fit.ramp_delay(0.2e-6, 1.0, -1.0, 1e3, 8) == pytest.approx(0.4e-6, rel=0.02)
+    assert model_fit.ramp_delay(0.0, 1.0, -9.0, 2.2, 8) == 0.0
+    assert model_fit.ramp_delay(0.2e-6, 1.0, -9.0, 2.2, 8) < 0.2e-6

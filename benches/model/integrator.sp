@@ -8,8 +8,8 @@ renable enable en 1k
 xbias biassupply 0 en iref nb pb nc pc nr pr eni enb agc_bias
 
 * detector stand-in, IAVG = IREF times v(level): none to the top clamp, ten
-* times down to the bottom clamp, none back up, then twice
-vlevel level 0 dc 1 pwl(0 0 2.5u 0 2.52u 10 7u 10 7.02u 0 15u 0 15.02u 2)
+* times down to the bottom clamp, then none back up
+vlevel level 0 dc 1 pwl(0 0 2.5u 0 2.52u 10 7u 10 7.02u 0)
 bavg 0 iavg i = i(vref_probe) * v(level)
 
 * gain core input stand-in, a diode under an NC cascode as in the core
@@ -37,6 +37,14 @@ wrdata balance.txt ratio
 
 * error current into the capacitor against IAVG, capacitor held mid-window
 meas dc holdmid find v(xintegrator.hold) when ratio=1.6
+meas dc middle when ratio=1.6
+let above = middle + 1
+let below = middle - 1
+let supply = @vdd[dc]
+set middle = "$&middle"
+set above = "$&above"
+set below = "$&below"
+set supply = "$&supply"
 alter vprobe dc = $&holdmid
 alter rprobe = 1
 dc vlevel 0 12 0.25
@@ -45,9 +53,19 @@ wrdata error.txt error
 alter rprobe = 1e12
 
 * clamps and rates in time
-tran 5n 19.5u 0 5n
+tran 5n 13u 0 5n
 let ratio = victl#branch / (1.5 * vref_probe#branch)
 let iref_pin = vref_probe#branch
 wrdata integrator.txt ratio iref_pin
+
+* error reversal inside the window: from the balance at 1.6 Io, one IREF of
+* error down for 1 us, then one IREF up
+compose levels values 0 ($middle) 0.5e-6 ($middle) 0.52e-6 ($above) 1.5e-6 ($above) 1.52e-6 ($below) 3.5e-6 ($below)
+compose enabled values 0 $supply 3.5e-6 $supply
+alter @vlevel[pwl] = levels
+alter @venable[pwl] = enabled
+tran 5n 3.5u 0 5n
+let ratio = victl#branch / (1.5 * vref_probe#branch)
+wrdata reversal.txt ratio
 .endc
 .end
