@@ -35,9 +35,12 @@ The detector takes kcopy times OUT, rectifies it in full wave (a smooth
 absolute value) and filters it with a gain kdet and a pole pdet (rad/s), so
 that IAVG = kdet·2/π·peak once settled.
 
-The integrator moves its state at wi_up or wi_down times the error
-e = balance·IREF - IAVG, limited as e/(1 + |e/L|⁸)^(1/8) with
-L = err_limit·IREF, which is close to a hard clip at L. ICTL is
+The integrator compares IAVG with balance·IREF. The error passes a first-order
+lag err_lag and a limit e/(1 + |e/L|⁸)^(1/8) with L = err_limit·IREF, which
+is close to a hard clip at L, and the state moves at that times a rate that
+goes from wi_down at one IREF of negative error to wi_up at one IREF of
+positive error. The rate is blended rather than switched at zero error,
+because a switch would rectify the detector's ripple into an offset. ICTL is
 the state clamped to clamp_low·Io and clamp_high·Io. The state itself may
 travel overrun_low·Io and overrun_high·Io past the clamps before its catch
 holds it, so the loop leaves a clamp only after the state has come back.
@@ -69,9 +72,10 @@ detector    bias block and detector. A 5 uA tone for the gain, then unipolar
             steps of 3.18 and 9.55 uA for the pole
 integrator  bias block and integrator with a detector stand-in. DC sweeps
             for the balance point and for the error current into the held
-            capacitor, then a transient with EN rising and IAVG at 0, 10, 0
-            and 2 times IREF for the clamps, the rates, the catches and the
-            wake-up time
+            capacitor, a transient with EN rising and IAVG at 0, 10 and 0
+            times IREF for the clamps, the catches and the wake-up time, and
+            a transient from the balance at 1.6·Io with one IREF of error
+            down for 1 us and then up, for the rates and the error's lag
 ==========  ===================================================================
 
 Each tone is taken from the last 0.5 us of its step by a least-squares fit
@@ -93,11 +97,14 @@ after each change of ICTL. The fit then proceeds as follows:
    detector's mean output over 2/π of the tone's peak, and pdet the inverse
    of the step's 63% time.
 #. The integrator's error limit is the error current's saturated value over
-   its slope between IAVG = 0 and 2·IREF. wi_up and wi_down come from the
-   rates at one IREF of error, and the rate at 9·IREF is printed as a check
-   of the limit. The overruns come from the time that ICTL takes to leave
-   each clamp, and t_wake from the time that ICTL takes to reach half its
-   top clamp after EN rises.
+   its slope between IAVG = 0 and 2·IREF. wi_down and wi_up are the slopes
+   of ICTL before and after the error's reversal, and err_lag is the lag
+   that explains the gap between the two straight ramps at the reversal.
+   The rate at 9·IREF is printed as a check of the limit.
+#. The clamp lets go late and ICTL then jumps onto its ramp, so each
+   overrun is the ramp after the clamp drawn back to the clamp, less the
+   delay that the lag and the limit give the model. t_wake is the time that
+   ICTL takes to reach half its top clamp after EN rises.
 
 The bench then compiles the model, runs it with ICTL held at all 17 control
 currents of the core run, and prints ``law_error_db``, the largest
@@ -118,7 +125,7 @@ Results
 
 The figures below come from the model bench as ``make model-sweeps`` ran it
 (``signoff sim signoff/agc.toml model --corner CORNER``, one corner at a
-time) at commit 57abfa8, with the core extracted from its drawn layout and
+time) at commit 1923dd0, with the core extracted from its drawn layout and
 the other blocks as schematics. CPU is that of ngspice and OpenVAF inside
 the bench, which prints it.
 
@@ -126,9 +133,9 @@ the bench, which prints it.
 Corner   law_error_db    error on the fitted  settled_ua     THD (%)   CPU (s)
          (limit 0.5 dB)  steps (dB)           (4.21 to 5.94)
 =======  ==============  ===================  =============  ========  =========
-tt       0.064           0.071                4.99           1.01      100
-ss_cold  0.072           0.084                5.12           2.12      90
-ff_hot   0.043           0.081                5.17           0.99      79
+tt       0.064           0.071                4.96           1.02      93
+ss_cold  0.072           0.084                5.10           2.13      93
+ff_hot   0.043           0.081                5.12           0.98      88
 =======  ==============  ===================  =============  ========  =========
 
 At tt the model's loop was run beside the transistor benches (``signoff sim
@@ -140,21 +147,20 @@ model-compare`` writes.
 ==========================================  ===========  =====
 Figure at tt                                Transistors  Model
 ==========================================  ===========  =====
-settled output at mid-span (dB re 5 uA)     -0.009       -0.007
-THD at mid-span (%)                         0.87         1.01
-1 to 10 uA step, settling to 1 dB (us)      3.0          3.5
-1 to 10 uA step, overshoot (dB)             0.017        0.047
+settled output at mid-span (dB re 5 uA)     -0.009       -0.061
+THD at mid-span (%)                         0.87         1.02
+1 to 10 uA step, settling to 1 dB (us)      3.0          2.75
+1 to 10 uA step, overshoot (dB)             0.017        0.010
 10 to 1 uA release to 1 dB (us)             7.4          6.9
-enable to within 1 dB at mid-span (us)      4.0          4.75
+enable to within 1 dB at mid-span (us)      4.0          4.0
 ==========================================  ===========  =====
 
 The model's THD at mid-span is within a factor of 1.5 of the transistors',
-so amplitude.csv carries the model's THD against input. The model attacks
-0.5 to 0.75 us more slowly than the transistors. After a large error the
-transistor integrator leaves the top of its window faster than its rate at
-one IREF of error and its static error limit say, and the model does not
-describe that yet. The model's release is 0.5 us faster. Treat the model's
-settling and enable times as estimates within about 20%.
+so amplitude.csv carries the model's THD against input. Settling times are
+read on a grid of a quarter period (0.125 us). The model does not describe
+the small dip of ICTL against the error's first step, nor the late release
+of a clamp, which the transistors show as a jump of 0.1 to 0.5·Io onto the
+ramp.
 
 Long sweeps
 -----------
