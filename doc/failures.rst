@@ -294,3 +294,36 @@ Drawn core's own configuration failed its bandwidth row
    11.8 MHz at tt, 85 C on the extracted core (``signoff sim signoff/core.toml
    core_bandwidth --corner tt``). The loaded core over the generator's drift
    stays the macro's bandwidth row.
+
+Model
+-----
+
+Model's operating point gave NaN
+   The clamp's softplus width scaled with the control window, and Newton's
+   first guess put the IREF pin at 0 V, so the width went negative and exp
+   overflowed. The width is now a fixed 1 nA and Io has a floor.
+
+Fitted polynomials overflowed in Newton's first steps
+   x reached thousands while IREF was near zero, and exp of ln k overflowed.
+   The model now limits x to -2 to 4, well outside the control window.
+
+Integrator bench too short at ss_cold
+   The integrator is about 25% slower there, so ICTL reached neither clamp
+   within its phase of the model bench's integrator deck. The phases were
+   lengthened.
+
+Model's loop still moving at 14 us at ss_cold
+   The model takes its settled level over 27 to 30 us, and its sweeps run
+   30 us.
+
+Second harmonic in quadrature
+   The core's second harmonic is mostly in quadrature with a static square
+   law, so a c2 taken from the in-phase part came out near zero. c2 now takes
+   the harmonic's size.
+
+Integrator limit and rates
+   The first limiter put the model's small-signal integrator rate 1.5 times
+   too high (0.70 against about 0.46 Mrad/s), and a switch between up and
+   down rates at zero error rectified the detector's ripple. The limit now
+   comes from a DC sweep of the error current, a first-order lag from an
+   error reversal, and the up and down rates are blended.
