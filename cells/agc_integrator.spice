@@ -57,20 +57,23 @@ xoffset sum localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=6 $ 1.2 IREF, centre
 xsum suminner sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode diode
 xsumtop sum sum suminner VSS sg13_lv_nmos w=2u l=2u m=4
 
-* output, ICTL = 1.2 IREF + 1.5 min(max(Isum - 0.4 IREF, 0), 1.6 IREF)
+* output, ICTL = 1.2 IREF + 1.5 max(Isum - 0.4 IREF, 0)
 * The pedestal feeds the cascode's source, so the cascode, not the PMOS
 * diode, cuts off at the bottom clamp and the knee does not depend on
-* the headroom at node turn.
+* the headroom at node turn. The top catch holds Isum at 2.0 IREF. The
+* ceiling only backs it up at 2.0 IREF of turn current, because a ceiling
+* at the clamp itself drops 0.2 V across its soft knee inside the window
+* and crushes the cascode below it at ss, -20 C.
 xturncopy turninner sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode copy
 xturncopytop turnfoot sum turninner VSS sg13_lv_nmos w=2u l=2u m=4
-xturncascode turn NC turnfoot VSS sg13_lv_nmos w=2u l=2u m=4
+xturncascode turn NC turnfoot VSS sg13_lv_nmos w=2u l=2u m=16 $ 0.16 uA/um at the top clamp, 50 mV less VGS, room for the self-cascode copy
 xpedestal turnfoot localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ 0.4 IREF, the bottom clamp
-xceiling turnsource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=8 $ 1.6 IREF, the top clamp
+xceiling turnsource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=10 $ 2.0 IREF, 80 % loaded at the top clamp
 xturn turn turn turnsource VDD sg13_lv_pmos w=4u l=2u m=20 $ weak inversion at the top clamp, headroom at ss, -20 C
-xcopyceiling copysource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=12 $ same stack as the diode side, 3:2
+xcopyceiling copysource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=15 $ same stack as the diode side, 3:2
 xcopy ICTL turn copysource VDD sg13_lv_pmos w=4u l=2u m=30
 xfloor floorfoot localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=6 $ 1.2 IREF = 0.8 Io
-xfloorcascode ICTL common floorfoot VDD sg13_lv_pmos w=4u l=2u m=6 $ VSD of xfloor near the diode's
+xfloorcascode ICTL common floorfoot VDD sg13_lv_pmos w=4u l=2u m=3 $ half the fingers, room for ICTL at 0.6 V at ss, -20 C
 
 * bottom catch, sinks from the capacitor once Isum falls below the pedestal
 * Stacked short devices keep the leakage into hold under 1 % of IREF/8
@@ -87,8 +90,8 @@ xlowcatchfoot lowcatchmid low VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=5
 * The heads on the local line keep it off until its threshold exists.
 xhighcopy highinner sum VSS VSS sg13_lv_nmos w=2u l=4u $ half a copy
 xhighcopytop highfoot sum highinner VSS sg13_lv_nmos w=2u l=2u m=2
-xhighcascode high NC highfoot VSS sg13_lv_nmos w=2u l=2u m=2
-xhighthreshold high localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5 $ (pedestal + ceiling)/2
+xhighcascode high NC highfoot VSS sg13_lv_nmos w=2u l=2u m=8 $ same density as xturncascode
+xhighthreshold high localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5 $ half of 2.0 IREF, the top clamp
 xhighdiode high high highmid VDD sg13_lv_pmos w=0.5u l=2u $ long narrow PMOS leak least at ff, 85 C
 xhighdiodemid highmid high highhead VDD sg13_lv_pmos w=0.5u l=2u
 xhighdiodehead highhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u
