@@ -83,10 +83,10 @@ xlowcopytop low sum lowinner VSS sg13_lv_nmos w=2u l=2u m=4
 xlowthreshold low localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ same as the pedestal
 xlowdiode low low lowmid VSS sg13_lv_nmos w=0.3u l=0.13u
 xlowdiodefoot lowmid low VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xlowcatch hold low lowcatchmid VSS sg13_lv_nmos w=0.3u l=0.13u m=5 $ gain 5
-xlowcatchfoot lowcatchmid low VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=5
+xlowcatch hold low lowcatchmid VSS sg13_lv_nmos w=0.3u l=0.13u m=3 $ gain 3, more cost the loop its phase margin at ff, 85 C
+xlowcatchfoot lowcatchmid low VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=3
 
-* top catch, sources into the capacitor once Isum exceeds the ceiling
+* top catch, sources into the capacitor once Isum exceeds 2.0 IREF
 * The heads on the local line keep it off until its threshold exists.
 xhighcopy highinner sum VSS VSS sg13_lv_nmos w=2u l=4u $ half a copy
 xhighcopytop highfoot sum highinner VSS sg13_lv_nmos w=2u l=2u m=2
@@ -95,7 +95,7 @@ xhighthreshold high localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5 $ half of 
 xhighdiode high high highmid VDD sg13_lv_pmos w=0.5u l=2u $ long narrow PMOS leak least at ff, 85 C
 xhighdiodemid highmid high highhead VDD sg13_lv_pmos w=0.5u l=2u
 xhighdiodehead highhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u
-xhighcatch hold high highcatchmid VDD sg13_lv_pmos w=0.5u l=2u m=5 $ gain 2.5
-xhighcatchmid highcatchmid high highcatchhead VDD sg13_lv_pmos w=0.5u l=2u m=5
+xhighcatch hold high highcatchmid VDD sg13_lv_pmos w=0.5u l=2u m=3 $ gain 1.5, as the bottom catch
+xhighcatchmid highcatchmid high highcatchhead VDD sg13_lv_pmos w=0.5u l=2u m=3
 xhighcatchhead highcatchhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5
 .ends agc_integrator
