@@ -26,6 +26,45 @@ iprobe_buffer_servo 0 xbuffer.sense dc 0 ac 0
 cfreeze_buffer_servo xbuffer.gate held_buffer_servo 1e-18
 vheld_buffer_servo held_buffer_servo 0 0
 
+* integrator at the running point, and at each clamp for its catches
+* Each copy drives a twin of the core's ICTL input, and the core keeps its own
+* control source, so the probes above keep their operating point. At the running
+* point IAVG follows ICTL by 1.5 A/A about the core's 4.77 uA, the slope of the
+* closed loop's law at x = 0, so the integrator settles where it runs in the macro.
+xintegrator vdd 0 iavg_run ictl_run nb pb nc pc nr pr eni enb agc_integrator
+xctlrun_diode ctlrun_foot ctlrun_in 0 0 sg13_lv_nmos w=1.5u l=2u
+xctlrun_cascode ctlrun_in nc ctlrun_foot 0 sg13_lv_nmos w=3u l=0.35u
+vctl_run ictl_run ctlrun_in 0
+bavg_run 0 iavg_run i = i(vref_probe) + 1.5*(i(vctl_run) - 4.77u)
+* no input holds this copy at the top clamp
+xintegrator_top vdd 0 iavg_top ictl_top nb pb nc pc nr pr eni enb agc_integrator
+xctltop_diode ctltop_foot ctltop_in 0 0 sg13_lv_nmos w=1.5u l=2u
+xctltop_cascode ctltop_in nc ctltop_foot 0 sg13_lv_nmos w=3u l=0.35u
+vctl_top ictl_top ctltop_in 0
+* 2 IREF, where the bottom catch has its least phase margin, holds this one at the bottom clamp
+xintegrator_bottom vdd 0 iavg_bottom ictl_bottom nb pb nc pc nr pr eni enb agc_integrator
+xctlbottom_diode ctlbottom_foot ctlbottom_in 0 0 sg13_lv_nmos w=1.5u l=2u
+xctlbottom_cascode ctlbottom_in nc ctlbottom_foot 0 sg13_lv_nmos w=3u l=0.35u
+vctl_bottom ictl_bottom ctlbottom_in 0
+favg_bottom 0 iavg_bottom vref_probe 2
+
+* integrator and bias generator probes
+* The follower's loop runs through its own gate-source voltage, so its capacitor
+* returns to a copy of the common node, shifted to NC's operating voltage.
+iprobe_integrator_follower 0 xintegrator.common dc 0 ac 0
+cfreeze_integrator_follower nc held_integrator_follower 1e-18
+vheld_integrator_follower held_integrator_follower follower_copy 0
+efollower_copy follower_copy 0 xintegrator.common 0 1
+iprobe_integrator_topcatch 0 xintegrator_top.hold dc 0 ac 0
+cfreeze_integrator_topcatch xintegrator_top.high held_integrator_topcatch 1e-18
+vheld_integrator_topcatch held_integrator_topcatch 0 0
+iprobe_integrator_bottomcatch 0 xintegrator_bottom.hold dc 0 ac 0
+cfreeze_integrator_bottomcatch xintegrator_bottom.low held_integrator_bottomcatch 1e-18
+vheld_integrator_bottomcatch held_integrator_bottomcatch 0 0
+iprobe_bias_beta 0 nb dc 0 ac 0
+cfreeze_bias_beta pb held_bias_beta 1e-18
+vheld_bias_beta held_bias_beta 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,6 +77,9 @@ alter @iin[acmag] = 0
 set loops = ( core_vcm core_vtop core_input buffer_input buffer_out buffer_servo )
 set nodes = ( vcm xcore.vtop xcore.fb xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
 set frozen = ( xcore.rb xcore.vtopr in xbuffer.shift0 xbuffer.shift1 xbuffer.gate )
+set loops = ( $loops integrator_follower integrator_topcatch integrator_bottomcatch )
+set nodes = ( $nodes xintegrator.common xintegrator_top.hold xintegrator_bottom.hold )
+set frozen = ( $frozen nc xintegrator_top.high xintegrator_bottom.low )
 
 * hold each freezing capacitor's far end at its node's operating voltage
 op
@@ -49,6 +91,9 @@ foreach loop $loops
   alter vheld_{$loop} dc = {$running}.v({$node})
   let index = index + 1
 end
+let follower_shift = v(nc) - v(xintegrator.common)
+alter vheld_integrator_follower dc = $&follower_shift
+alter vheld_bias_beta dc = v(pb)
 setplot const
 let index = 1
 foreach loop $loops
@@ -68,5 +113,18 @@ foreach loop $loops
   setplot const
   let index = index + 1
 end
+
+* The beta multiplier's own loop is positive and stays below 1, so it has no
+* crossover. Its gain is printed in place of a phase margin.
+alter @iprobe_bias_beta[acmag] = 1
+ac dec 40 1k 10g
+set closed = $curplot
+alter cfreeze_bias_beta = 1
+ac dec 40 1k 10g
+let beta_gain = mag(v(nb) / {$closed}.v(nb) - 1)
+let bias_beta_dc_gain = beta_gain[0]
+let bias_beta_peak_gain = vecmax(beta_gain)
+echo "bias_beta_dc_gain = $&bias_beta_dc_gain"
+echo "bias_beta_peak_gain = $&bias_beta_peak_gain"
 .endc
 .end

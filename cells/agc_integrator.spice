@@ -61,16 +61,18 @@ xsumtop sum sum suminner VSS sg13_lv_nmos w=2u l=2u m=4
 * The pedestal feeds the cascode's source, so the cascode, not the PMOS
 * diode, cuts off at the bottom clamp and the knee does not depend on
 * the headroom at node turn. The top catch holds Isum at 2.0 IREF. The
-* ceiling only backs it up at 2.0 IREF of turn current, because a ceiling
-* at the clamp itself drops 0.2 V across its soft knee inside the window
-* and crushes the cascode below it at ss, -20 C.
+* ceiling sits above it at 1.8 IREF of turn current, because a ceiling at
+* the clamp itself drops 0.2 V across its soft knee inside the window and
+* crushes the cascode below it at ss, -20 C. It still caps ICTL at 2.6 Io
+* while the catch pulls the preset back on wake-up.
 xturncopy turninner sum VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ self-cascode copy
 xturncopytop turnfoot sum turninner VSS sg13_lv_nmos w=2u l=2u m=4
 xturncascode turn NC turnfoot VSS sg13_lv_nmos w=2u l=2u m=16 $ 0.16 uA/um at the top clamp, 50 mV less VGS, room for the self-cascode copy
 xpedestal turnfoot localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ 0.4 IREF, the bottom clamp
-xceiling turnsource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=10 $ 2.0 IREF, 80 % loaded at the top clamp
+xceiling turnsource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=9 $ 1.8 IREF
 xturn turn turn turnsource VDD sg13_lv_pmos w=4u l=2u m=20 $ weak inversion at the top clamp, headroom at ss, -20 C
-xcopyceiling copysource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=15 $ same stack as the diode side, 3:2
+xcopyceiling copysource localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=13 $ same stack as the diode side, 3:2
+xcopyceilinghalf copysource localline vddlocal VDD sg13_lv_pmos w=4u l=4u $ half a finger, PMOS VT hardly moves from 2 to 4 um
 xcopy ICTL turn copysource VDD sg13_lv_pmos w=4u l=2u m=30
 xfloor floorfoot localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=6 $ 1.2 IREF = 0.8 Io
 xfloorcascode ICTL common floorfoot VDD sg13_lv_pmos w=4u l=2u m=3 $ half the fingers, room for ICTL at 0.6 V at ss, -20 C
@@ -95,7 +97,7 @@ xhighthreshold high localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5 $ half of 
 xhighdiode high high highmid VDD sg13_lv_pmos w=0.5u l=2u $ long narrow PMOS leak least at ff, 85 C
 xhighdiodemid highmid high highhead VDD sg13_lv_pmos w=0.5u l=2u
 xhighdiodehead highhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u
-xhighcatch hold high highcatchmid VDD sg13_lv_pmos w=0.5u l=2u m=3 $ gain 1.5, as the bottom catch
+xhighcatch hold high highcatchmid VDD sg13_lv_pmos w=0.5u l=2u m=3 $ gain 1.5
 xhighcatchmid highcatchmid high highcatchhead VDD sg13_lv_pmos w=0.5u l=2u m=3
 xhighcatchhead highcatchhead localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=5
 .ends agc_integrator
