@@ -91,6 +91,7 @@ foreach loop $loops
   alter vheld_{$loop} dc = {$running}.v({$node})
   let index = index + 1
 end
+* shift the follower's copy of its common node up to NC
 let follower_shift = v(nc) - v(xintegrator.common)
 alter vheld_integrator_follower dc = $&follower_shift
 alter vheld_bias_beta dc = v(pb)
