@@ -214,8 +214,12 @@ layout unless a run says ``--schematic``.
    * - T7
      - integrator_headroom 17.7 mV at ss_cold.
      - minor
-     - Not taken up in this work.
-     - signoff/pending.
+     - The top catch sets the top clamp and the ceiling moves to 1.8·IREF,
+       the turn and high cascodes run at a quarter of the unit density, and
+       the floor cascode has half its fingers.
+     - sim integrator, schematic: 74.1 / 99.0 / 57.0 mV (ss_cold / tt /
+       ff_hot). At ff, 85 C and 1.08 V (a crossing) it is still negative;
+       see the crossings table.
    * - T8
      - ``make main`` stopped at its plots on a fresh machine.
      - minor
@@ -233,6 +237,17 @@ layout unless a run says ``--schematic``.
        off PB and NB (9.4 to 11.3 MHz at ff_hot, 85 C).
      - sim bandwidth, extracted core: 11.3 / 11.5 / 11.5 MHz at 85 C
        (ff_hot, ss_cold, tt).
+   * - T10
+     - The integrator's follower and catch loops and the generator's beta
+       multiplier had no probe, and the catches had 49.7 and 46.4 degrees
+       at ff_hot.
+     - serious
+     - Probes at the running point and at each clamp, on three integrator
+       copies in the stability bench; the catches cut to three fingers.
+     - sim stability, extracted core: worst 59.3 degrees (bottom catch,
+       ff_hot), beta multiplier's positive loop gain 0.54. At ss_cold from a
+       run of these loops alone (74.8 degrees, 0.538), because the whole
+       bench's run is void there.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

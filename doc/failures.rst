@@ -327,3 +327,29 @@ Integrator limit and rates
    down rates at zero error rectified the detector's ripple. The limit now
    comes from a DC sweep of the error current, a first-order lag from an
    error reversal, and the up and down rates are blended.
+
+Integrator
+----------
+
+Ceiling knee crushed the turn cascode
+   At ss, -20 C the ceiling that set the top clamp carried 98.7% of its clamp
+   current 0.02·Io inside the window and had already dropped 0.22 V, so the
+   NMOS cascode under the turn diode kept 18 mV of saturation margin. The top
+   catch now sets the clamp and the ceiling sits above it at 1.8·IREF.
+
+Unit-density cascodes starved the self-cascode copies
+   The NC line leaves a unit-density cascode's source near 0.25 V at ss,
+   -20 C, and the self-cascode copies below it kept 37 mV. The turn and high
+   cascodes now run at a quarter of that density, which lifts their sources
+   by 50 mV.
+
+A raised ceiling let ICTL pass 2.67·Io on wake-up
+   With the ceiling at 2.0·IREF, the preset took ICTL to 2.69·Io at tt and
+   2.76·Io at ff, 85 C before the catch pulled it back, past the point where
+   the core's YBP = B + Io - ICTL empties. At 1.8·IREF the peak is 2.57 and
+   2.63·Io.
+
+Catch loops near 45 degrees
+   The catches, with loop gains of 5 (bottom) and 2.5 (top), had 46 to 50
+   degrees at ff, 85 C. Three fingers each give 59 and 63 degrees, and the
+   clamps overshoot a little further (no-input top at 2.50·Io at tt).
