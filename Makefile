@@ -48,11 +48,12 @@ main: gmid netlists layout
 # (make plots PLOTRUN=build/signoff/agc takes them from a signoff run instead)
 PLOTRUN ?= build/plots
 plots: gmid netlists layout
-	if [ "$(PLOTRUN)" = build/plots ]; then $(SIGNOFF) sim signoff/agc.toml law bandwidth step enable --samples 0 --out build/plots; fi
+	if [ "$(PLOTRUN)" = build/plots ]; then $(SIGNOFF) sim signoff/agc.toml law bandwidth step enable amplitude --samples 0 --out build/plots; fi
 	$(PYTHON) scripts/plots.py law --run $(PLOTRUN) --out doc/law.png
 	$(PYTHON) scripts/plots.py bandwidth --run $(PLOTRUN) --out doc/bandwidth.png
 	$(PYTHON) scripts/plots.py step --run $(PLOTRUN) --out doc/step_tt.png
 	$(PYTHON) scripts/plots.py enable --run $(PLOTRUN) --out doc/enable_tt.png
+	$(PYTHON) scripts/plots.py amplitude --run $(PLOTRUN) --out doc/amplitude.png
 
 # law error with mismatch on one device group at a time, outside CI
 shares: env

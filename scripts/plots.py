@@ -99,13 +99,59 @@ def enable(run, out):
     print(f"plots: wrote {out} from {path}")
 
 
+def transistor_amplitudes(run):
+    """(corner, input in uA, dB) of the amplitude row in a signoff run's values.csv, without mismatch samples."""
+    points = []
+    for path in sorted(Path(run).glob("**/spec/values.csv")):
+        for line in path.read_text().splitlines()[1:]:
+            row, where, value = line.split(",")[:3]
+            words = where.split()
+            if row != "amplitude" or any(word.startswith("sample") for word in words):
+                continue
+            settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if "iin_pk" not in settings:
+                sys.exit(f"plots: amplitude value without its input in {path}: {line}")
+            points.append((words[0], float(settings["iin_pk"]) * 1e6, float(value)))
+    if not points:
+        sys.exit(f"plots: no amplitude row in a values.csv under {run}")
+    return points
+
+
+def amplitude(run, out, model_table):
+    lines = [line for line in Path(model_table).read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split(",")
+    rows = [dict(zip(header, line.split(","))) for line in lines[1:]]
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for index, corner in enumerate(sorted({row["corner"] for row in rows})):
+        mine = [row for row in rows if row["corner"] == corner]
+        colour = f"C{index}"
+        axis.semilogx([float(row["iin_ua"]) for row in mine], [float(row["out_db"]) for row in mine],
+                      color=colour, label=f"{corner}, model")
+        points = [(iin, value) for name, iin, value in transistor_amplitudes(run) if name == corner]
+        if points:
+            axis.semilogx(*zip(*points), "o", color=colour, label=f"{corner}, transistors")
+    axis.axhspan(-1.5, 1.5, color="0.92")
+    axis.axvspan(1, 10, color="0.96")
+    axis.legend(fontsize=7)
+    axis.set_xlabel("input (uA peak)")
+    axis.set_ylabel("settled output (dB re 5 uA)")
+    axis.set_title("Settled output against input, 2 MHz tone")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["step", "law", "bandwidth", "enable"])
+    parser.add_argument("plot", choices=["step", "law", "bandwidth", "enable", "amplitude"])
+    parser.add_argument("--model", default="doc/model/amplitude.csv", help="the model's amplitude sweep")
     parser.add_argument("--run", required=True, help="folder of a signoff sim run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
-    {"step": step, "law": law, "bandwidth": bandwidth, "enable": enable}[args.plot](args.run, args.out)
+    if args.plot == "amplitude":
+        amplitude(args.run, args.out, args.model)
+    else:
+        {"step": step, "law": law, "bandwidth": bandwidth, "enable": enable}[args.plot](args.run, args.out)
 
 
 if __name__ == "__main__":
