@@ -49,19 +49,23 @@ xlogin login login vddi VDD sg13_lv_pmos w=120u l=0.5u ng=30 $ weak inversion to
 xlogcomp login PB vddi VDD sg13_lv_pmos w=4.4u l=10u $ returns the level-shift current, so login carries |IDET| alone
 xlevel shift shift login login sg13_lv_pmos w=40u l=1u ng=8 $ own n-well, weak inversion at I0 = 0.57 uA
 xfollow followlow shift state state sg13_lv_pmos w=40u l=1u ng=8 $ twin of level
-* follower cascode, holds the follower drain near shift so that the two
-* devices of the pair see the same VSD
-xfollowcas VSS followgate followlow followlow sg13_lv_pmos w=10u l=1u ng=2 $ narrow, its well leaks in power-down
-xfollowsf vddi shift followgate VSS sg13_lv_nmos w=1u l=0.13u
-xfollowsink followgate line VSS VSS sg13_lv_nmos w=1u l=5u
+* follower drain, held near shift by an NMOS follower from the input node
+* Its VGS tracks the level device's VSG within 0.13 V over corners, so the pair
+* sees about the same VSD. The sink is an NB unit, not a copy of the level-shift
+* line: a drain node that hung from that line, or a PMOS cascode floating under
+* the follower, left the macro's operating point at ss, -20 C to ngspice's
+* transient fallback. IB is about 9 I0, so the follower can still pass the
+* attack's current.
+xfollowdrive vddi login followlow VSS sg13_lv_nmos w=8u l=2u $ gm/ID about 18 at 4.4 uA, VGS 0.33 V at tt with its body effect
+xfollowsink followlow NB followoff VSS sg13_lv_nmos w=2u l=2u $ NB unit
+xfollowoff followoff ENI VSS VSS sg13_lv_nmos w=2u l=0.13u $ off device of the state node's path
 xstatesrc state PB vddi VDD sg13_lv_pmos w=4.4u l=10u $ I0, 44 um2 for 0.5% sigma
 xstatecap state VDD cap_cmim w=40u l=40u $ 2.4 pF and the log devices' gates: 5.7 Mrad/s at tt
 * Empty the filter in power-down. Left charged, the state node wakes near ground,
 * IAVG starts at its maximum and I0 alone takes about 3 us to recharge it. The
-* follower cascode is held off meanwhile, because the follower's source is the
+* follower's sink is switched off meanwhile, because the follower's source is the
 * state node and would otherwise pass the preset current to ground.
 xstatepreset state ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xfollowoff followgate ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * level-shift sink, a mirror of that copy
 * Self-cascoded like the positive-half mirror, with large moderate-inversion
