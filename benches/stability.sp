@@ -1,4 +1,4 @@
-local loop gains of the core and the buffer
+local loop gains of the core, the buffer, the detector, the integrator and the bias generator
 .include $ROOT/benches/core_stimulus.inc
 .include $ROOT/benches/op_check.inc
 
@@ -65,6 +65,18 @@ iprobe_bias_beta 0 nb dc 0 ac 0
 cfreeze_bias_beta pb held_bias_beta 1e-18
 vheld_bias_beta held_bias_beta 0 0
 
+* detector probes: the level-shift line (broken at its gate), the state node
+* (broken at the level shift) and the follower's drain (broken at the input node)
+iprobe_detector_line 0 xdetector.shift dc 0 ac 0
+cfreeze_detector_line xdetector.line held_detector_line 1e-18
+vheld_detector_line held_detector_line 0 0
+iprobe_detector_state 0 xdetector.state dc 0 ac 0
+cfreeze_detector_state xdetector.shift held_detector_state 1e-18
+vheld_detector_state held_detector_state 0 0
+iprobe_detector_follower 0 xdetector.followlow dc 0 ac 0
+cfreeze_detector_follower xdetector.login held_detector_follower 1e-18
+vheld_detector_follower held_detector_follower 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -95,6 +107,9 @@ end
 let follower_shift = v(nc) - v(xintegrator.common)
 alter vheld_integrator_follower dc = $&follower_shift
 alter vheld_bias_beta dc = v(pb)
+alter vheld_detector_line dc = v(xdetector.line)
+alter vheld_detector_state dc = v(xdetector.shift)
+alter vheld_detector_follower dc = v(xdetector.login)
 setplot const
 let index = 1
 foreach loop $loops
@@ -127,5 +142,34 @@ let bias_beta_dc_gain = beta_gain[0]
 let bias_beta_peak_gain = vecmax(beta_gain)
 echo "bias_beta_dc_gain = $&bias_beta_dc_gain"
 echo "bias_beta_peak_gain = $&bias_beta_peak_gain"
+echo "subunity_peak_gain = $&bias_beta_peak_gain"
+alter cfreeze_bias_beta = 1e-18
+alter @iprobe_bias_beta[acmag] = 0
+setplot const
+
+* The detector's loops also stay below 1 at every corner, so they too have no
+* crossover and print their gain at 1 kHz and their largest gain.
+set below = ( detector_line detector_state detector_follower )
+set below_nodes = ( xdetector.shift xdetector.state xdetector.followlow )
+let index = 1
+foreach loop $below
+  set position = "$&index"
+  set node = $below_nodes[$position]
+  alter @iprobe_{$loop}[acmag] = 1
+  ac dec 40 1k 10g
+  set closed = $curplot
+  alter cfreeze_{$loop} = 1
+  ac dec 40 1k 10g
+  let gain = mag(v({$node}) / {$closed}.v({$node}) - 1)
+  let dc_gain = gain[0]
+  let peak_gain = vecmax(gain)
+  echo "{$loop}_dc_gain = $&dc_gain"
+  echo "{$loop}_peak_gain = $&peak_gain"
+  echo "subunity_peak_gain = $&peak_gain"
+  alter cfreeze_{$loop} = 1e-18
+  alter @iprobe_{$loop}[acmag] = 0
+  setplot const
+  let index = index + 1
+end
 .endc
 .end
