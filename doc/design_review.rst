@@ -248,6 +248,31 @@ layout unless a run says ``--schematic``.
        ff_hot), beta multiplier's positive loop gain 0.54. At ss_cold from a
        run of these loops alone (74.8 degrees, 0.538), because the whole
        bench's run is void there.
+   * - T11
+     - At ss, -20 C the detector's follower cascode had its gate at 10 mV,
+       and the macro's operating point converged only by ngspice's transient
+       fallback (about 40 s each), so the law sweep did not finish there and
+       the stability bench read nothing.
+     - serious
+     - An NMOS follower from the detector's input node, sunk by an NB unit,
+       holds the follower's drain within 0.13 V of the level shift at every
+       corner, in place of the PMOS cascode.
+     - sim law ss_cold: 33.78 dB and 132 mV at -20 C in 8 min 52 s, 44 of 45
+       operating points by gmin stepping (one, at ICTL = 1.85·Io, still by
+       the fallback); sim stability ss_cold: worst 58.9 degrees; sim
+       detector: gain 1.009 / 0.966 / 1.043 (tt / ss_cold / ff_hot).
+   * - T12
+     - The detector's level-shift line closes a positive loop through the
+       line mirror's cascode (xlinecg), gain about 1.9 with lineref held and
+       0.23 in operation at ff, 85 C, which only xlinesrc's output impedance
+       holds in check. No loop of the detector reaches a gain of 1, so none
+       has a phase margin.
+     - minor
+     - None yet: moving the cascode's gate off the level shift cost 9% of
+       the detector's gain at ff, 85 C. The stability bench prints the
+       largest gain of the line, state and follower loops and of the beta
+       multiplier (row subunity_loops).
+     - sim stability at each corner.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

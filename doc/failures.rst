@@ -164,6 +164,19 @@ Positive-half mirror in triode
    On a shared 0.12 V cascode bias the positive-half mirror left saturation
    above a few microamperes (30% error). It now has a cascode bias of its own.
 
+Detector follower cut off at ss, -20 C
+   The NMOS source follower that set the follower cascode's gate could not
+   reach down from the level shift (0.40 V at ss, -20 C), so the cascode ran
+   with its gate at ground. Every operating point of the law bench there
+   converged only through ngspice's transient fallback, about 40 s each, and
+   the sweep did not finish in 30 minutes. The node floating between the
+   follower and its cascode, and a drain sink hung from the level-shift
+   line, were the weak points. An NMOS follower from the input node, sunk by
+   an NB unit, now holds the follower's drain within 0.13 V of the level
+   shift at every corner, and 44 of the law bench's 45 operating points
+   converge by gmin stepping in 8 to 17 s. One, at ICTL = 1.85·Io, still
+   needs the fallback.
+
 Detector gain 1.05 to 1.35 over corners
    At ff, 85 C the 0.13 um log devices had so low a VT that the input
    cascode kept 3 mV, and the input and output devices sat 0.13 V apart in
