@@ -271,7 +271,7 @@ layout unless a run says ``--schematic``.
      - None yet: moving the cascode's gate off the level shift cost 9% of
        the detector's gain at ff, 85 C. The stability bench prints the
        largest gain of the line, state and follower loops and of the beta
-       multiplier (row subunity_loops).
+       multiplier (row subunity_loops, at most 0.7).
      - sim stability at each corner.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.

@@ -1,0 +1,210 @@
+AGC macro datasheet
+===================
+
+What it is
+----------
+
+This macro is a current-mode automatic gain control for the baseband of a
+duty-cycled, low-power receiver on IHP SG13G2. You place it between the mixer
+and the channel filter. It takes a 1 to 10 uA peak signal current from the
+mixer and delivers an output current held near 5 uA peak, and it settles a
+20 dB step of its input within 5 us, so that gain acquisition does not set
+your radio's on-time. It runs from one 1.08 to 1.32 V rail on sg13_lv devices
+over -20 to 85 C, and EN powers it down.
+
+The macro is analog only. EN drives transistor switches directly, and there
+is no digital logic, so there is no logic bench, logic fault or place-and-
+route flow for it.
+
+How it works
+------------
+
+::
+
+            VCM <-------------------+
+                                    |
+  IN ----> agc_core ---ICORE---> agc_buffer ----> OUT
+ (Norton)    ^   gain core           | IDET (copy)
+             | ICTL                  v
+        agc_integrator <--IAVG-- agc_detector
+             ^
+            IREF              EN --> agc_bias --> every block
+
+* The gain core is a linear-in-dB current-mode amplifier. Its gain is
+  T4(x) = 1 + x + x²/2 + x³/6 + x⁴/24, the fourth-order Taylor series of e^x,
+  with x = 2·Ic/Io set by the control current. Four cascaded four-quadrant
+  multipliers of NMOS square-law cells evaluate the series in nested form,
+  and low-voltage cascode mirrors with the weights 4/3, 2 and 4 sum its
+  terms. The truncated series departs fastest at negative x, so the control
+  window runs from x = -0.4 to +2.8.
+* The current buffer removes the core's DC with a servo, drives OUT and
+  hands a 1:1 copy (IDET) to the detector.
+* The full-wave peak detector rectifies IDET in class AB and filters it in a
+  log-domain low-pass, whose pole (about 800 kHz) sets the loop's time.
+* The current-mode integrator compares the detected mean (IAVG) with IREF
+  and moves the control current ICTL between its clamps of 0.8·Io and
+  2.4·Io. Because the core's gain is linear in dB, the loop's gain and its
+  settling are nearly independent of the input level.
+* A self-biased beta-multiplier generator with a start-up branch biases
+  every block. EN low switches every supply path off and presets the
+  integrator to maximum gain, so that the loop acquires from the top.
+
+The gain core is drawn (a gdstk script, 290.9 by 111.5 um, 32,400 um²) and
+every figure of the core below comes from its extracted netlist. The other
+four blocks are schematics.
+
+.. image:: core_layout.png
+
+Pins
+----
+
+======  =========  ==============================================================
+Pin     Direction  Description
+======  =========  ==============================================================
+VDD     supply     1.08 to 1.32 V
+VSS     supply     ground
+EN      input      CMOS level. High enables. Low powers the macro down and
+                   presets maximum gain
+IN      input      signal current from the mixer, 1 to 10 uA peak, into a
+                   low-impedance node that sits at VCM
+VCM     output     quiescent voltage of IN, for your mixer's output common
+                   mode. It carries no signal current and drives at most 1 uA
+IREF    input      reference current into the pin. 3.2 uA at the pin sets a
+                   5 uA peak output. IREF may keep flowing while EN is low
+OUT     output     output current into your channel filter, whose input must
+                   hold OUT between 0.4 V and VDD - 0.4 V
+======  =========  ==============================================================
+
+Setting IREF
+------------
+
+The loop settles where the detector's mean output equals IREF. The detector
+gives the full-wave mean of a tone, 2/π of its peak, so the settled output is
+
+  OUT peak = (π/2) · IREF / kdet
+
+where kdet is the detector's gain, 0.96 to 1.04 over the corners. 3.2 uA at
+the pin gives 5.0 uA peak at tt. The benches feed IREF from a 3.77 uA source
+with a 1 MΩ shunt to ground, of which 0.55 uA stays in the shunt at the pin's
+voltage of about 0.55 V.
+
+Io, the quiescent current of the squaring devices, is 1.5·IREF, and the
+integrator's clamps are fractions of Io, so the gain law and its window
+scale with IREF. The bias lines' master current does not. The macro was
+simulated only with 3.2 uA at the pin. If you need another output level,
+scale IREF by the same ratio and expect the input range, the bandwidth and
+the loop's time to move with it; those have not been simulated here.
+
+Operating conditions
+--------------------
+
+=========================  ===============================================
+Supply                     1.08 to 1.32 V, one rail
+Temperature                -20 to 85 C
+Input                      1 to 10 uA peak from a Norton source, 2 MHz tone
+                           in the benches, with 100 kΩ and 1 pF to VCM
+Reference                  3.2 uA into IREF
+Output load                the channel filter's input, held between 0.4 V
+                           and VDD - 0.4 V; the benches use 1 kΩ to VDD/2
+                           and 2 pF
+Corners                    tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C,
+                           worst-case passives) and ff_hot (ff, 1.32 V,
+                           85 C, best-case passives); the core's rows also
+                           at -20 and 85 C at each corner
+=========================  ===============================================
+
+Electrical characteristics
+--------------------------
+
+FILL
+
+Curves
+------
+
+Gain law over the corners, extracted core loaded by the buffer:
+
+.. image:: law.png
+
+Response at maximum gain (x = 2.8), extracted core:
+
+.. image:: bandwidth.png
+
+Settled output against input: the model's sweep at each corner (lines) with
+the transistor runs (points):
+
+.. image:: amplitude.png
+
+Input steps from 1 to 10 uA peak and back, at tt:
+
+.. image:: step_tt.png
+
+Enable with a mid-span tone, at tt:
+
+.. image:: enable_tt.png
+
+FILLCURVES
+
+The model
+---------
+
+A Verilog-A model of the macro (``model/agc.va``, compiled with OpenVAF)
+runs the loop about a thousand times faster than the transistors. It has
+the macro's pins and reads like its equations: the fitted gain law G(x), a
+static compression in the input, a pole that follows the gain, the full-wave
+detector with its gain and pole, the integrator with its rates, limit and
+clamps, and the preset on EN. Its parameters are fitted at each corner, in
+CI, to block simulations of that corner with the extracted core (the model
+bench). doc/model.rst describes its equations and its fit, and holds the
+long sweeps: settled output and THD against input from 0.3 to 30 uA, every
+step between 1, 3.16 and 10 uA, and enable time against input.
+
+FILLMODEL
+
+What changed from the original
+------------------------------
+
+The design that this macro starts from (the master's thesis "Linear-in-dB
+current mode CMOS variable gain amplifier using pseudo-exponential
+function", chapters 3 and 4) ran from ±1 V in a 0.5 um process with 5 uA
+bias. One 1.2 V rail that may fall to 1.08 V changes three things.
+
+Channel lengths
+   A 0.13 um sg13_lv device is far from square-law: velocity saturation and
+   mobility degradation bend its drain current toward linear in VGS, which
+   is exactly the error of the multiplier's square law (the thesis's
+   mobility-degradation term, chapter 3.3.2). The squaring devices are
+   5u/3u, whose overdrive near 0.1 V at Io keeps them in moderate inversion
+   where the long-channel law holds within the gain-law budget (gm/ID 14 at
+   L = 3 um in the project's tables). The unit mirrors are 2 um long for a
+   drain sensitivity that cascodes can cover, the short devices (0.13 um)
+   are only switches, and the cascodes are 0.5 to 2 um so that DIBL does not
+   pass to the mirror below.
+
+Stack heights
+   The original stacked the squaring cell (M1 diode, M2 follower from a
+   separate rail) between ±1 V with room to spare. Here every path from VDD
+   to VSS holds at most one VGS and two saturation voltages, or two
+   saturation voltages and a cascode: the squaring cell's follower M2 takes
+   its gate from VTOP, a replica-generated voltage that tracks Io, not from a
+   rail. At ss, -20 C and 1.08 V the VTOP source keeps FILLSPARE mV beyond
+   saturation (limit 50 mV), and the integrator's current sources FILLINT mV.
+
+Mirror topology
+   The original subtracts currents in the multiplier with stacked cascode
+   mirrors (chapter 3.3), whose input needs two gate-source voltages, and
+   its current buffer is a regulated-cascode mirror (chapter 4.3). Two
+   stacked gate-source voltages do not fit under 1.08 V at ss, -20 C with a
+   device above them. Every mirror here is a low-voltage (high-swing)
+   cascode, the form of the thesis's appendix A, with its cascode gates from
+   the shared NC and PC lines, which put each mirror's drain about 0.1 V
+   above its saturation voltage; the detector, where no line fits, uses
+   self-cascoded mirrors. The buffer keeps the original's regulated cascode,
+   with its regulator's input level-shifted so that the mirror's drain sits
+   0.15 to 0.17 V above ground over the corners. A copy is a repeat of the unit device, never a
+   wider single finger, because the kit's current per micrometre changes by
+   10 to 50% with finger width.
+
+Open items
+----------
+
+FILLPENDING
