@@ -50,9 +50,9 @@ favg_bottom 0 iavg_bottom vref_probe 2
 
 * integrator and bias generator probes
 * The follower's loop runs through its own gate-source voltage, so its capacitor
-* returns to a copy of the common node, shifted to NC's operating voltage.
+* returns to a copy of the common node, shifted to its gate's operating voltage.
 iprobe_integrator_follower 0 xintegrator.common dc 0 ac 0
-cfreeze_integrator_follower nc held_integrator_follower 1e-18
+cfreeze_integrator_follower xintegrator.commongate held_integrator_follower 1e-18
 vheld_integrator_follower held_integrator_follower follower_copy 0
 efollower_copy follower_copy 0 xintegrator.common 0 1
 iprobe_integrator_topcatch 0 xintegrator_top.hold dc 0 ac 0
@@ -79,7 +79,7 @@ set nodes = ( vcm xcore.vtop xcore.fb xbuffer.reg0 xbuffer.reg1 xbuffer.sense )
 set frozen = ( xcore.rb xcore.vtopr in xbuffer.shift0 xbuffer.shift1 xbuffer.gate )
 set loops = ( $loops integrator_follower integrator_topcatch integrator_bottomcatch )
 set nodes = ( $nodes xintegrator.common xintegrator_top.hold xintegrator_bottom.hold )
-set frozen = ( $frozen nc xintegrator_top.high xintegrator_bottom.low )
+set frozen = ( $frozen xintegrator.commongate xintegrator_top.high xintegrator_bottom.low )
 
 * hold each freezing capacitor's far end at its node's operating voltage
 op
@@ -91,8 +91,8 @@ foreach loop $loops
   alter vheld_{$loop} dc = {$running}.v({$node})
   let index = index + 1
 end
-* shift the follower's copy of its common node up to NC
-let follower_shift = v(nc) - v(xintegrator.common)
+* shift the follower's copy of its common node up to its gate
+let follower_shift = v(xintegrator.commongate) - v(xintegrator.common)
 alter vheld_integrator_follower dc = $&follower_shift
 alter vheld_bias_beta dc = v(pb)
 setplot const
