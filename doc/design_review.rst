@@ -273,6 +273,22 @@ layout unless a run says ``--schematic``.
        largest gain of the line, state and follower loops and of the beta
        multiplier (row subunity_loops, at most 0.7).
      - sim stability at each corner.
+   * - T13
+     - At the crossings of the specification's ranges the integrator's tail
+       ran into triode: integrator_headroom -101.7 mV and integrator_gm
+       11.3% at ff, 85 C, 1.08 V with best-case passives, -37.9 mV with
+       worst-case passives, 40.5 mV at ss, -20 C, 1.08 V with best-case
+       passives. The common node followed NC, which carries IB times an
+       rppd.
+     - serious
+     - The common node comes from 0.6·IREF through a long diode on 67 kΩ of
+       rppd and a follower; the turn and top-catch cascodes take a tap above
+       that diode, the floor cascode has an NC follower of its own, and the
+       tail lost its series switch.
+     - signoff sim benches/crossings/crossings.toml integrator: headroom
+       63.6 to 90.5 mV and gm spread 6.9 to 8.7% at all seven corners; sim
+       stability ff_hot: integrator loops 61.1 degrees or more; sim
+       amplitude tt, mid-span: -0.079 dB (was -0.009).
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

@@ -366,3 +366,15 @@ Catch loops near 45 degrees
    The catches, with loop gains of 5 (bottom) and 2.5 (top), had 46 to 50
    degrees at ff, 85 C. Three fingers each give 59 and 63 degrees, and the
    clamps overshoot a little further (no-input top at 2.50·Io at tt).
+
+Integrator tail in triode at ff, 85 C, 1.08 V
+   The common node followed NC, and NC carries IB times an rppd, so it rose
+   to 0.77 V with best-case passives. The pair's source sat at 0.95 V, the
+   2·IB tail ran 102 mV into triode, the averaging cascode 40 mV, and the gm
+   spread reached 11.3%. The common node now comes from 0.6·IREF through a
+   long diode on 67 kΩ of rppd (0.19 to 0.28 V over the crossings). The turn
+   and top-catch cascodes take a tap above that diode, the floor cascode
+   keeps an NC follower of its own, and the tail lost its series switch.
+   The least margin is now 63.6 mV. The integrator's balance point moved by
+   -2% at tt, which moved the mid-span output from -0.009 to -0.079 dB; the
+   bench reference was not trimmed again.
