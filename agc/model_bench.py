@@ -32,9 +32,10 @@ WINDOW = 0.5e-6
 
 # timeline of benches/model/detector.sp
 DETECTOR_TONE = 5e-6
-DETECTOR_GAIN_WINDOW = (2.5e-6, 3.0e-6)
-DETECTOR_STEP_AT = 6.01e-6
-DETECTOR_LEVELS = ((5.5e-6, 6.0e-6), (7.0e-6, 7.5e-6))
+DETECTOR_GAIN_WINDOW = (5.0e-6, 5.5e-6)
+DETECTOR_SETTLED_WINDOW = (4.5e-6, 5.0e-6)
+DETECTOR_STEP_AT = 8.51e-6
+DETECTOR_LEVELS = ((8.0e-6, 8.5e-6), (9.5e-6, 10.0e-6))
 
 # timeline of benches/model/integrator.sp
 ENABLE_AT = 0.51e-6
@@ -175,7 +176,11 @@ def core_fit(folder):
 def detector_fit(folder):
     table = measure.read_table(folder / "detector.txt", ["time", "iavg"])
     time, iavg = table["time"], table["iavg"]
-    gain = model_fit.detector_gain(window_mean(time, iavg, *DETECTOR_GAIN_WINDOW), DETECTOR_TONE)
+    mean = window_mean(time, iavg, *DETECTOR_GAIN_WINDOW)
+    earlier = window_mean(time, iavg, *DETECTOR_SETTLED_WINDOW)
+    if not abs(mean - earlier) <= 0.02 * abs(mean):
+        raise MeasureError(f"the detector has not settled on its tone: {earlier:.4g} then {mean:.4g} A")
+    gain = model_fit.detector_gain(mean, DETECTOR_TONE)
     before = window_mean(time, iavg, *DETECTOR_LEVELS[0])
     after = window_mean(time, iavg, *DETECTOR_LEVELS[1])
     if not after > 1.5 * before > 0:

@@ -378,3 +378,11 @@ Integrator tail in triode at ff, 85 C, 1.08 V
    The least margin is now 63.6 mV. The integrator's balance point moved by
    -2% at tt, which moved the mid-span output from -0.009 to -0.079 dB; the
    bench reference was not trimmed again.
+
+Model's detector gain read before the detector woke
+   With the detector's new follower, the detector alone wakes about 2.7 us
+   after EN at ss, -20 C, and the model bench read its gain over 2.5 to
+   3.0 us: 0.28 in place of 0.97, and the model settled at 12.2 uA in CI.
+   The tone now runs 5.5 us, the gain is read over its last 0.5 us, and the
+   fit refuses a tone mean that still moves by more than 2% from the 0.5 us
+   before.

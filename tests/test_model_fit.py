@@ -221,3 +221,26 @@ def test_ramp_delay_of_a_plain_lag_is_the_lag():
     assert model_fit.ramp_delay(0.2e-6, 1.0, -1.0, 1e3, 8) == pytest.approx(0.4e-6, rel=0.02)
     assert model_fit.ramp_delay(0.0, 1.0, -9.0, 2.2, 8) == 0.0
     assert model_fit.ramp_delay(0.2e-6, 1.0, -9.0, 2.2, 8) < 0.2e-6
+
+
+def detector_table(path, tone_mean):
+    """detector.txt with a given mean on the tone, then a first-order step of 0.2 us."""
+    time = np.arange(0, 10e-6, 1e-9)
+    iavg = np.where(time < 7e-6, tone_mean(time), 3.18e-6)
+    rising = time >= model_bench.DETECTOR_STEP_AT
+    iavg[rising] = 9.55e-6 - (9.55e-6 - 3.18e-6) * np.exp(-(time[rising] - model_bench.DETECTOR_STEP_AT) / 0.2e-6)
+    lines = ["time iavg"] + [f"{t:.6e} {i:.6e}" for t, i in zip(time, iavg)]
+    (path / "detector.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_detector_fit_known_gain_and_pole(tmp_path):
+    detector_table(tmp_path, lambda time: np.full_like(time, 2 / np.pi * 5e-6 * 1.1))
+    fit = model_bench.detector_fit(tmp_path)
+    assert fit["kdet"] == pytest.approx(1.1, rel=1e-3)
+    assert fit["pdet"] == pytest.approx(5e6, rel=0.02)
+
+
+def test_detector_fit_refuses_a_detector_still_waking(tmp_path):
+    detector_table(tmp_path, lambda time: 2 / np.pi * 5e-6 * np.clip((time - 3e-6) / 3e-6, 0, 1))
+    with pytest.raises(MeasureError):
+        model_bench.detector_fit(tmp_path)

@@ -12,9 +12,11 @@ xdut vdd 0 idet iavg nb pb nc pc nr pr eni enb agc_detector
 
 * 2 MHz Norton tone at the target of 5 uA, then 15 uA, then unipolar steps
 * of 1 and 3 times the target mean for the pole
-vamplitude amplitude 0 pwl(0 5u 3u 5u 3.02u 15u 4.5u 15u 4.52u 0)
+* The tone runs 5.5 us, because at ss, -20 C the detector wakes about 2.7 us
+* after EN and its gain is read over the last 0.5 us of the tone.
+vamplitude amplitude 0 pwl(0 5u 5.5u 5u 5.52u 15u 7u 15u 7.02u 0)
 btone 0 idet i = v(amplitude) * sin(2 * pi * 2e6 * time)
-vlevel level 0 pwl(0 0 4.5u 0 4.52u 3.18u 6u 3.18u 6.02u 9.55u)
+vlevel level 0 pwl(0 0 7u 0 7.02u 3.18u 8.5u 3.18u 8.52u 9.55u)
 bstep idet 0 i = v(level)
 rnorton idet quiet 5meg
 cnorton idet 0 0.1p
@@ -28,7 +30,7 @@ xavgload avgload avgload 0 0 sg13_lv_nmos w=4u l=8u ng=8
 .control
 set num_threads=1
 save vmavg#branch
-tran 1n 7.5u 0 2n
+tran 1n 10u 0 2n
 let iavg = vmavg#branch
 set wr_singlescale
 set wr_vecnames
