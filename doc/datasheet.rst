@@ -116,7 +116,48 @@ Corners                    tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C,
 Electrical characteristics
 --------------------------
 
-FILL
+Each figure below comes from ``signoff run signoff/agc.toml`` in ``.ci/run``
+on a fresh clone of commit 9f5280b, at the three corners. "Extracted" means
+the gain core's netlist extracted from its layout with the other blocks as
+schematics; "model" means the Verilog-A model fitted in the same run. Min and
+max are over the corners (and over -20 and 85 C for the core's rows); typ is
+tt. Where one figure is given at one corner only, the limit names that corner.
+
+=============================================  ==========  =========  =======  ==========  =====  =========
+Parameter                                      Limit       Min        Typ      Max         Unit   Source
+=============================================  ==========  =========  =======  ==========  =====  =========
+Gain range within 1.0 dB of a line in dB       >= 24       32.3       32.8     35.5        dB     extracted
+Gain range within 0.5 dB (stretch)             >= 30       28.3       28.8     31.8        dB     extracted
+-3 dB bandwidth at maximum gain                >= 10       11.7       12.0     17.4        MHz    extracted
+Law error with mismatch, 30 samples at tt      <= 1.0                          0.44        dB     extracted
+Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.47      -0.09    +0.36       dB     extracted
+Settled output at mid-span, tt                 ±0.1                   -0.086               dB     extracted
+Settled output, 10 mismatch samples at tt      ±1.4        -0.88               +1.13       dB     extracted
+THD at mid-span, tt (stretch)                  < 1                    0.85                 %      extracted
+Supply current while settled, 1.2 V, tt        <= 1.0      0.74       0.74     0.78        mA     extracted
+Enable to within 1 dB, mid-span                <= 10       2.75       4.5      7.75        us     extracted
+Settling after a 1 to 10 uA step               <= 5        2.0        3.0      4.75        us     extracted
+Overshoot after that step                      <= 1.0      0.02       0.02     0.21        dB     extracted
+Power-down current, ff, 85 C, 1.32 V           <= 1                            0.26        uA     extracted
+Start-up after a supply ramp                   <= 5        0          0.01     1.54        us     extracted
+Phase margin of the local loops                >= 45       58.9       64.7                 deg    extracted
+Gain of the loops that stay below 1            <= 0.7                 0.53     0.54               extracted
+VCM replica's loop gain at 1 kHz               >= 5        1.18       4.66     6.45               extracted
+Swing of VCM while settled                     <= 10       0.5                 5.3         mV     extracted
+Current into IN against the source's setting   ±0.2        -0.13               -0.02       dB     extracted
+IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 1.14                 uA     extracted
+Detector gain at 3x against 1x                 ±10         -4.7       -2.1     -0.7        %      schematic
+Integrator gm spread over the window           <= 10       7.3        8.7      8.7         %      schematic
+Integrator current sources' spare              >= 50       66         90       90          mV     schematic
+VTOP source's spare beyond saturation          >= 50       132        329      556         mV     extracted
+Model against transistors, gain law            <= 0.5      0.043      0.064    0.072       dB     model
+Model's own settled output at mid-span         4.21-5.94   4.77       4.92     5.04        uA     model
+=============================================  ==========  =========  =======  ==========  =====  =========
+
+Missed rows, as the last run printed them: IDET's DC with mismatch (1.14 uA
+against 0.3 uA, 3 sigma), the VCM replica's loop gain (1.18 at ff_hot and
+4.66 at tt against 5) and the 0.5 dB gain range (a stretch row). They stand
+in signoff/pending with their reasons.
 
 Curves
 ------
@@ -142,7 +183,8 @@ Enable with a mid-span tone, at tt:
 
 .. image:: enable_tt.png
 
-FILLCURVES
+The curves come from the same CI run (``make plots PLOTRUN=build/signoff/agc``)
+and the model sweep of ``make model-sweeps``.
 
 The model
 ---------
@@ -158,7 +200,12 @@ bench). doc/model.rst describes its equations and its fit, and holds the
 long sweeps: settled output and THD against input from 0.3 to 30 uA, every
 step between 1, 3.16 and 10 uA, and enable time against input.
 
-FILLMODEL
+At tt the model's loop was compared with the transistor benches on the
+mid-span settled level, the 1 to 10 uA step and THD at mid-span; the table
+is in doc/model.rst. That comparison and the long sweeps (doc/model) were
+made on an earlier commit (1923dd0 and dcb1c36), before the detector's
+follower and the integrator's common node were repaired, and were not run
+again on the final design. The amplitude plot above carries that sweep.
 
 What changed from the original
 ------------------------------
@@ -181,13 +228,18 @@ Channel lengths
    pass to the mirror below.
 
 Stack heights
-   The original stacked the squaring cell (M1 diode, M2 follower from a
-   separate rail) between ±1 V with room to spare. Here every path from VDD
-   to VSS holds at most one VGS and two saturation voltages, or two
-   saturation voltages and a cascode: the squaring cell's follower M2 takes
-   its gate from VTOP, a replica-generated voltage that tracks Io, not from a
-   rail. At ss, -20 C and 1.08 V the VTOP source keeps FILLSPARE mV beyond
-   saturation (limit 50 mV), and the integrator's current sources FILLINT mV.
+   In the original multiplier (the four-quadrant multiplier paper appended
+   to the thesis) each quadratic cell stacks two diode-connected devices
+   between the rails, so its quiescent current K·b², with
+   b = (VDD - VSS - 2·VT)/2, is set by the supplies, which must exceed twice
+   the threshold. Here the
+   cell's M1 is a diode to VSS and M2 a follower whose gate is VTOP, made by
+   a replica cell that carries Io = 1.5·IREF. Io then follows IREF rather
+   than the rail, and the stack under VTOP is one VGS and one saturation
+   voltage of M2, with VTOP's source above it. Every stack was sized to keep
+   50 mV beyond saturation at ss, -20 C and 1.08 V. In the CI run the VTOP
+   source keeps 132 mV there and the integrator's current sources 72 mV
+   (both limits 50 mV).
 
 Mirror topology
    The original subtracts currents in the multiplier with stacked cascode
@@ -207,4 +259,18 @@ Mirror topology
 Open items
 ----------
 
-FILLPENDING
+These rows of the specification and of the project are not met, or not
+built, and stand in signoff/pending with their best figures:
+
+* IDET's DC with mismatch: 1.14 uA, 3 sigma at tt (aim 0.3 uA). The
+  settled amplitude with mismatch is still within ±1.4 dB.
+* The VCM replica's loop gain: 1.18 at ff_hot and 4.66 at tt (limit 5),
+  after three recorded attempts. VCM still follows IN within 5.3 mV while
+  settled.
+* The crossings table is of an earlier commit; the detector and the
+  integrator were repaired since and only the integrator's bench was run
+  again at the crossings.
+* CI takes longer than its aim of 30 minutes on 8 cores.
+
+The stretch row of a 30 dB range within 0.5 dB of a line is missed (28.3 dB
+at its worst corner); a stretch row gates nothing.

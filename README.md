@@ -29,7 +29,9 @@ the kit's DRC and LVS in its own configuration, signoff/core.toml, and every
 bench of signoff/agc.toml simulates its extracted netlist. The other blocks
 are schematics. A Verilog-A model of the macro (model/agc.va) is fitted at
 each corner to runs of the blocks and compared with the extracted core's gain
-law by the `model` bench (see [doc/model.rst](doc/model.rst)). What is not met or not built
+law by the `model` bench (see [doc/model.rst](doc/model.rst)). The
+[datasheet](doc/datasheet.rst) is the user's guide. The macro has no digital
+logic: EN drives transistor switches. What is not met or not built
 stands in [signoff/pending](signoff/pending), with its best figure and its
 reason. `signoff` is the project's sign-off tool, and only a verdict whose
 last line is `SIGNOFF PASS` is signed off.
@@ -39,56 +41,57 @@ last line is `SIGNOFF PASS` is signed off.
 ## Results
 
 The figures below come from `signoff run signoff/agc.toml` inside `.ci/run`
-in a fresh clone of commit 9e4b0df with an empty HOME, at the corners of the
-locked limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C; ff_hot: ff,
-1.32 V, 85 C). The core rows run at -20 and 85 C at each corner. In every run
-the gain core is the netlist extracted from its drawn layout and the other
-blocks are schematics. The step figures at each corner and the mismatch
-samples are from the same run.
+in a fresh clone of commit 9f5280b with an empty HOME, at the corners of the
+locked limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C, worst-case
+passives; ff_hot: ff, 1.32 V, 85 C, best-case passives). The core rows run at
+-20 and 85 C at each corner. In every run the gain core is the netlist
+extracted from its drawn layout and the other blocks are schematics; the
+model rows come from the Verilog-A model fitted to those runs. The
+[datasheet](doc/datasheet.rst) has the full table and the curves.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
+| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.3 dB (ff_hot, 85 C) | met |
 | -3 dB bandwidth at maximum gain | at least 10 MHz | 12.0 MHz (85 C) | 11.7 MHz (ff_hot, 85 C) | met |
 | Law error with mismatch, 30 samples | at most 1.0 dB | 0.44 dB | | met |
-| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.09 to +0.04 dB | +0.51 dB (ff_hot, 10 uA) | met |
-| Settled amplitude at mid-span, typical | ±0.1 dB | -0.011 dB | | met |
-| Settled amplitude, 10 mismatch samples | ±1.4 dB | -1.31 to +1.58 dB | | missed |
-| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 1.06 uA (1 uA), 0.84 uA (10 uA) | | missed |
-| Supply current at mid-span | at most 1.0 mA | 0.74 mA | | met |
-| Enable to within 1 dB | at most 10 us | 4.0 us | 7.75 us (ss_cold) | met |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.03 dB | -0.47 dB (ss_cold) | met |
+| Settled amplitude at mid-span, typical | ±0.1 dB | -0.086 dB | | met |
+| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -0.88 to +1.13 dB | | met |
+| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 1.14 uA (1 uA) | | missed |
+| Supply current at mid-span | at most 1.0 mA | 0.74 to 0.78 mA | | met |
+| Enable to within 1 dB | at most 10 us | 4.5 us | 7.75 us (ss_cold) | met |
 | Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.75 us (ss_cold) | met |
-| Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.39 dB (ff_hot) | met |
-| Power-down current, IREF flowing | at most 1 uA | | 0.27 uA (ff_hot) | met |
-| Phase margin of the local loops | at least 45 deg | 64.7 deg | no value at ss_cold | missed |
-| VCM replica's loop gain | at least 5 | | 1.18 (ff_hot) | missed |
-| Start-up after a supply ramp | at most 5 us | | 1.54 us worst | met |
-| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.3 dB (ff_hot, 85 C); no value at ss_cold, -20 C | open |
+| Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.21 dB (ff_hot) | met |
+| Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
+| Phase margin of the local loops | at least 45 deg | 64.7 deg | 58.9 deg (ss_cold) | met |
+| VCM replica's loop gain | at least 5 | 4.66 | 1.18 (ff_hot) | missed |
+| Start-up after a supply ramp | at most 5 us | 0.01 us | 1.54 us (ss_cold) | met |
+| Model against transistors, gain law | at most 0.5 dB | 0.064 dB | 0.072 dB (ss_cold) | met |
+| THD at mid-span (stretch) | below 1% | 0.85% | | met |
+| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 28.3 dB (ss_cold, -20 C) | missed |
 
-
-The law sweep at ss_cold, -20 C reaches every operating point only through
-ngspice's transient fallback and did not finish within its 30 minutes, so the
-gain range and the VTOP spare have no value there (signoff/pending). That run
-ended `SIGNOFF FAIL` on those two rows, which were not yet in the pending list;
-they are now. `.ci/run` took 2,661 s (44 minutes) on 8 cores, and the
-configuration of the drawn core was not reached because the make loop stops at
-the first failing configuration. Its DRC, LVS and fault checks were run on
-their own (`signoff run signoff/core.toml --only drc,lvs` and `--only faults`),
-both passing.
+`.ci/run` on commit 9f5280b, in a fresh clone with an empty HOME, passed
+(exit 0) in 1,940 s (32 minutes) on 8 cores, against the aim of 30 minutes
+(signoff/pending, ci_time). Its verdicts: `SIGNOFF OPEN agc` (the two missed
+rows above stand in signoff/pending) and `SIGNOFF PASS core`.
 
 The drawn core measures 290.9 by 111.5 um (32,400 um², the LVS check's
-figure). `make kitrules` finds its worst LU.b tie distance at 6.0 um (limit
-20 um) and its least wide-line space at 0.80 um on Metal2 to 5 (limits 0.24
-and 0.6 um).
+figure). signoff/core.toml holds it to DRC, LVS and extraction and to one row
+on the core alone: its bandwidth at maximum gain, fed by ideal bias
+stand-ins, 11.8 MHz at tt, 85 C. `make kitrules` finds its worst LU.b tie
+distance at 6.0 um (limit 20 um) and its least wide-line space at 0.80 um on
+Metal2 to 5 (limits 0.24 and 0.6 um).
 
-The 20 dB step on the loop equations (`make loop`, model) settles in 1.25 us
-with no undershoot at ζ = 1.2, and in 1.75 us at 0.8 times the speed.
+Three planted faults are caught by `signoff run`: a tie strip cut short in
+the core's layout (drc), the bias generator's start-up switch on the enable
+line of the wrong polarity (the start-up row), and a detector level-shift
+sink drawn 6 um wide against its 4 um diode (the model's settled level, at
+every corner).
 
-The two plots below were made from the first cut's run on the schematic and
-have not been remade since (`make plots`).
-
-![Input steps at the typical corner](doc/step_tt.png)
-
-![Gain law at the typical corner](doc/law_tt.png)
+The crossings of the specification's ranges (ss and ff at 1.08 V and both
+ends of the temperature range, worst- and best-case passives) are in
+[doc/crossings.rst](doc/crossings.rst), run on an earlier commit; see
+signoff/pending for what changed since.
 
 ## Using it
 
@@ -114,7 +117,7 @@ print the pending list:
 
 `.ci/run` installs what it uses and calls `make test`.
 
-Other targets: `make plots` remakes the committed plots in doc/, `make layout`
+Other targets: `make plots` remakes the datasheet's plots in doc/ from a run of its own at every corner (or, with `PLOTRUN=build/signoff/agc`, from the last signoff run), `make layout`
 draws the core into build/gds/agc_core.gds, `make layout-png` remakes
 doc/core_layout.png, `make kitrules` measures LU.b and the wide-line spacing
 on the drawn core, `make shares` runs the law with mismatch on one device
@@ -136,8 +139,8 @@ amplitude, step and enable benches at tt and writes doc/model/compare_tt.csv.
 | model/ | the Verilog-A model of the macro |
 | scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares, crossings, and the model's sweeps and comparison |
 | signoff/ | the macro's configuration (agc.toml), the drawn core's (core.toml), the locked limits and the pending list |
-| doc/ | architecture, design review, design failures, the model (model.rst) and its sweeps (doc/model) |
-| tests/ | pytest tests, small layout cases in tests/cases, the planted layout fault in tests/faults |
+| doc/ | the datasheet, architecture, design review, design failures, crossings, the model (model.rst) and its sweeps (doc/model), and the datasheet's plots |
+| tests/ | pytest tests, small layout cases in tests/cases, the planted faults in tests/faults |
 
 The gm/ID tables (`make gmid`) sweep sg13_lv nmos and pmos at tt, ss at
 -20 C and ff at 85 C from L = 0.13 to 10 um, and the size comments in the cells
