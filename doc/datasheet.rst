@@ -155,9 +155,9 @@ Model's own settled output at mid-span         4.21-5.94   4.77       4.92     5
 =============================================  ==========  =========  =======  ==========  =====  =========
 
 Missed rows, as the last run printed them: IDET's DC with mismatch (1.14 uA
-against 0.3 uA, 3 sigma), the VCM replica's loop gain (1.18 at ff_hot and
-4.66 at tt against 5) and the 0.5 dB gain range (a stretch row). They stand
-in signoff/pending with their reasons.
+against 0.3 uA, 3 sigma) and the VCM replica's loop gain (1.18 at ff_hot and
+4.66 at tt against 5), which stand in signoff/pending with their reasons, and
+the 0.5 dB gain range, a stretch row, which gates nothing.
 
 Curves
 ------
@@ -183,8 +183,9 @@ Enable with a mid-span tone, at tt:
 
 .. image:: enable_tt.png
 
-The curves come from the same CI run (``make plots PLOTRUN=build/signoff/agc``)
-and the model sweep of ``make model-sweeps``.
+The curves were drawn by scripts/plots.py (the commands of ``make plots``)
+from that CI run's folder, and the amplitude plot's lines from the model
+sweep of ``make model-sweeps``.
 
 The model
 ---------
@@ -246,9 +247,9 @@ Mirror topology
    mirrors (chapter 3.3), whose input needs two gate-source voltages, and
    its current buffer is a regulated-cascode mirror (chapter 4.3). Two
    stacked gate-source voltages do not fit under 1.08 V at ss, -20 C with a
-   device above them. Every mirror here is a low-voltage (high-swing)
-   cascode, the form of the thesis's appendix A, with its cascode gates from
-   the shared NC and PC lines, which put each mirror's drain about 0.1 V
+   device above them. The cascoded mirrors here are low-voltage (high-swing)
+   cascodes, the form of the thesis's appendix A, with their cascode gates
+   from the shared NC and PC lines, which put each mirror's drain about 0.1 V
    above its saturation voltage; the detector, where no line fits, uses
    self-cascoded mirrors. The buffer keeps the original's regulated cascode,
    with its regulator's input level-shifted so that the mirror's drain sits
