@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env netlists gmid loop main plots shares crossings model-sweeps model-compare layout layout-png kitrules test pytest signoff pending clean
+.PHONY: all env netlists gmid loop main plots shares crossings nodesets model-sweeps model-compare layout layout-png kitrules test pytest signoff pending clean
 
 all: gmid netlists
 
@@ -54,6 +54,10 @@ plots: gmid netlists layout
 	$(PYTHON) scripts/plots.py step --run $(PLOTRUN) --out doc/step_tt.png
 	$(PYTHON) scripts/plots.py enable --run $(PLOTRUN) --out doc/enable_tt.png
 	$(PYTHON) scripts/plots.py amplitude --run $(PLOTRUN) --out doc/amplitude.png
+
+# starting guess of the AC benches' operating point, from a converged one at tt
+nodesets: gmid netlists layout
+	$(PYTHON) scripts/nodesets.py
 
 # law error with mismatch on one device group at a time, outside CI
 shares: env

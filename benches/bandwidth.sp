@@ -1,5 +1,6 @@
 bandwidth of the core at maximum gain
 .include $ROOT/benches/core_stimulus.inc
+.include $ROOT/benches/core_nodesets.inc
 .include $ROOT/benches/op_check.inc
 
 .control

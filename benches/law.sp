@@ -1,5 +1,6 @@
 gain law of the core
 .include $ROOT/benches/core_stimulus.inc
+.include $ROOT/benches/core_nodesets.inc
 .include $ROOT/benches/op_check.inc
 
 * copy of the core's VTOP source outside the core, with its terminals held

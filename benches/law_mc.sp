@@ -1,5 +1,6 @@
 gain law of the core with mismatch
 .include $ROOT/benches/core_stimulus.inc
+.include $ROOT/benches/core_nodesets.inc
 .include $ROOT/benches/op_check.inc
 
 .control

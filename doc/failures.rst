@@ -308,6 +308,21 @@ Drawn core's own configuration failed its bandwidth row
    core_bandwidth --corner tt``). The loaded core over the generator's drift
    stays the macro's bandwidth row.
 
+Every AC operating point took a thousand iterations
+   From the bias lines' hints alone, ngspice's first Newton iteration on the
+   macro gave no finite node voltage, so every operating point of the AC
+   benches went to gmin stepping: about 1,000 iterations and 6 to 8 s each at
+   tt, and longer at ss_cold. law_mc alone took 71 CPU minutes of CI. The AC
+   benches now also read the node voltages of a converged operating point, at
+   tt and at ss_cold, as .nodeset hints (benches/core_nodesets.inc and
+   benches/integrator_nodesets.inc, written by ``make nodesets``). An operating
+   point then takes about 5 iterations, and the one that needed the transient
+   fallback at ss_cold converges directly. op_check.inc still compares each
+   run's operating point with a transient from zero state. The figures of law,
+   bandwidth, law_mc (3 samples) and stability did not move (``signoff sim
+   signoff/agc.toml law stability --corner ss_cold``, ``... bandwidth law_mc
+   --corner tt --samples 3`` against the CI run of commit 9f5280b).
+
 Model
 -----
 

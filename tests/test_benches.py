@@ -18,7 +18,7 @@ def test_vtop_source_copy_has_the_core_size():
 
 def test_ictl_input_copies_have_the_core_size():
     copies = [("benches/integrator.sp", "xcorediode", "xcorecascode")]
-    copies += [("benches/stability.sp", f"xctl{state}_diode", f"xctl{state}_cascode")
+    copies += [("benches/integrator_copies.inc", f"xctl{state}_diode", f"xctl{state}_cascode")
                for state in ("run", "top", "bottom")]
     for bench, diode, cascode in copies:
         print(f"checking {diode} and {cascode} in {bench}")
