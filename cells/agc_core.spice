@@ -61,9 +61,14 @@ xmhx0 S0 VB H0 VSS sg13_lv_nmos w=10u l=0.35u ng=5
 * a fifth of the follower at Mx's density, sources up to 3 uA
 xmprb Prbm PR VDD VDD sg13_lv_pmos w=8u l=2.15u ng=4
 xmpcrb RB PC Prbm VDD sg13_lv_pmos w=0.55u l=0.35u
-xmrx RB VB VCM VSS sg13_lv_nmos w=4u l=0.35u ng=2
-xmry VCM RB VSS VSS sg13_lv_nmos w=2u l=2u
-xccr RB VSS cap_cmim w=10u l=10u
+* Mry at short L for its threshold: RB, its VGS, keeps Mrx saturated at ff, 85 C, where
+* a 2u/2u sink left it 65 mV in triode and the replica's loop gain near 1. Mrx then sees
+* about 0.2 V more VDS than Mx, and 3 kOhm takes back the 10 mV that its DIBL adds to VCM;
+* 20u x 20u on RB keeps the loop's margin with the faster sink
+xmrx RB VB RXS VSS sg13_lv_nmos w=4u l=0.35u ng=2
+xrrx RXS VCM VSS rppd w=0.5u l=5.5u
+xmry VCM RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xccr RB VSS cap_cmim w=20u l=20u
 
 * set the follower gate
 * IREF through 78 kOhm puts IN near 0.23 V: My saturated at 24 uA, Mx at 4 uA

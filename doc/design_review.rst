@@ -192,10 +192,13 @@ layout unless a run says ``--schematic``.
        (loop gain 5.9 to 8.5, but a 10 MHz dip deepened), the same with
        3 kΩ in the follower's source and 0.6 pF on RB (loop gain 7.4 to 11,
        68 degrees), then back to 2u/2u because the short sink left the
-       operating point at ss_cold to ngspice's transient fallback.
-     - sim stability, extracted core, ff_hot: VCM loop gain 1.18 (row
-       vcm_regulation, open), input follower loop gain 2.0 with 106 degrees,
-       VTOP replica 14.7 with 90 degrees.
+       operating point at ss_cold to ngspice's transient fallback. Fourth
+       attempt, once the AC benches start from converged node voltages: the
+       second attempt's replica again, drawn in the core.
+     - sim stability, extracted core: VCM loop gain 7.43 (ff_hot) to 11.16
+       (ss_cold) with 68 to 70 degrees (row vcm_regulation, met); with the
+       2u/2u sink it was 1.18 at ff_hot. Input follower loop gain 2.0 with
+       106 degrees at ff_hot.
    * - T5
      - A bench that reads a core device by instance name is void on the
        extracted core.

@@ -80,6 +80,16 @@ VCM replica sink in triode at ff_hot
    but it deepened a dip of about 3 dB near 10 MHz in the core's response at
    ss, -20 C, so that the bandwidth row read 8.1 MHz. The sink was returned
    to 2u/2u.
+   Once PC was decoupled (below), the same sink with 3 kΩ in the follower's
+   source and 20 x 20 um on RB gave a loop gain of 7.4 to 11 with 68 degrees,
+   but the operating point at ss_cold then converged only by ngspice's
+   transient fallback, and the sink went back to 2u/2u a second time. After
+   the AC benches took their operating points from converged node voltages
+   (see "Every AC operating point took a thousand iterations"), that replica
+   was drawn into the core again as a fourth attempt: loop gain 7.43 at
+   ff_hot, 9.11 at tt and 11.16 at ss_cold, 68 to 70 degrees, every
+   operating point converged without the fallback (``signoff sim
+   signoff/agc.toml stability law bandwidth``, extracted core).
 
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,
