@@ -91,6 +91,17 @@ VCM replica sink in triode at ff_hot
    operating point converged without the fallback (``signoff sim
    signoff/agc.toml stability law bandwidth``, extracted core).
 
+Input follower in triode at ff, 85 C, 1.08 V
+   At the crossing of ff, 85 C and 1.08 V with worst-case resistors, the
+   core's input follower Mx had 60 mV of VDS and the input loop's gain at
+   1 kHz was 0.13, so the stability bench found no crossover there (``make
+   crossings`` on commit bb9f74c). IN is VB less Mx's VGS, and VB sits on
+   IREF times a 78 kΩ rppd, whose corner moves IN by about 35 mV, while FB,
+   My's VGS, falls to 0.33 V at ff, 85 C. 65 kΩ lowers IN by about 30 mV: the
+   loop gain there is 1.9, and 3.4 to 6.7 at the three corners (``signoff sim
+   signoff/agc.toml stability``); My keeps 0.16 V of VDS at ss, -20 C with
+   best-case resistors.
+
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,
    and small sizes at the input moved the bandwidth between 8 and 23 MHz. PC

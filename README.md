@@ -127,6 +127,10 @@ model-sweeps` fits the Verilog-A model at each corner and writes its long
 sweeps (settled output, steps and enable time against input) into doc/model,
 and `make model-compare` runs the model's loop beside the transistor
 amplitude, step and enable benches at tt and writes doc/model/compare_tt.csv.
+`make nodesets` runs the core stimulus's operating point at tt and at ss_cold
+and writes benches/core_nodesets.inc and benches/integrator_nodesets.inc, the
+starting guess of the AC benches' operating points; run it again after a
+change to a block, since a stale guess only makes those points slower.
 
 ## Files
 
@@ -135,9 +139,9 @@ amplitude, step and enable benches at tt and writes doc/model/compare_tt.csv.
 | cells/ | one SPICE subcircuit a block, agc_top.spice wires them. agc_core.spice is typed out by agc_core_netlist.py |
 | layout/ | the gain core's drawing (gdstk, the kit's PCells through KLayout) and the kit-rule measurement |
 | benches/ | ngspice testbenches, named as in signoff/agc.toml, the crossings configuration, and the model's block benches (benches/model) |
-| agc/ | measurements (agc.measure), bench figures (agc.post), the loop equations (agc.loop), and the model's fit (agc.model_fit) and bench (agc.model_bench) |
+| agc/ | measurements (agc.measure), bench figures (agc.post), the loop equations (agc.loop), the model's fit (agc.model_fit) and bench (agc.model_bench), and the AC benches' starting guess (agc.nodesets) |
 | model/ | the Verilog-A model of the macro |
-| scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares, crossings, and the model's sweeps and comparison |
+| scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares, crossings, the model's sweeps and comparison, and the AC benches' starting guess (nodesets.py) |
 | signoff/ | the macro's configuration (agc.toml), the drawn core's (core.toml), the locked limits and the pending list |
 | doc/ | the datasheet, architecture, design review, design failures, crossings, the model (model.rst) and its sweeps (doc/model), and the datasheet's plots |
 | tests/ | pytest tests, small layout cases in tests/cases, the planted faults in tests/faults |
