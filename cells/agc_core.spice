@@ -71,17 +71,14 @@ xmry VCM RB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xccr RB VSS cap_cmim w=20u l=20u
 
 * set the follower gate
-* IREF through 65 kOhm puts IN near 0.2 V: My saturated at 24 uA, Mx at 4 uA. The
-* resistor's corner moves IN by about 35 mV; 78 kOhm at worst-case resistance left Mx
-* 60 mV of VDS at ff, 85 C, 1.08 V and the input loop's gain at 0.13, 65 kOhm keeps
-* about 0.1 V there and 0.16 V on My at ss, -20 C with best-case resistance
+* IREF through 78 kOhm puts IN near 0.23 V: My saturated at 24 uA, Mx at 4 uA
 * 1.9 pF keeps VB quiet. The cascodes' gates on VB see their sources swing by about
 * 8 mV/uA, and with 0.9 pF VB followed IN above its 2 MHz pole, so Mx's gate moved
 * with its source and the input follower's loop gain peaked with a phase lead
 xmpvb Pvbm PR VDD VDD sg13_lv_pmos w=8u l=2.15u ng=4
 xmpcvb VB PC Pvbm VDD sg13_lv_pmos w=0.55u l=0.35u
 xmbx VB VB VBL VSS sg13_lv_nmos w=4u l=0.35u ng=2
-xrbl VBL VSS VSS rppd w=0.5u l=125u
+xrbl VBL VSS VSS rppd w=0.5u l=150u
 xmboff VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcvb VB VSS cap_cmim w=36u l=36u
 

@@ -292,6 +292,32 @@ layout unless a run says ``--schematic``.
        63.6 to 90.5 mV and gm spread 6.9 to 8.7% at all seven corners; sim
        stability ff_hot: integrator loops 61.1 degrees or more; sim
        amplitude tt, mid-span: -0.079 dB (was -0.009).
+   * - T14
+     - From the bias lines' hints alone, ngspice's first Newton iteration on
+       the macro gave no finite voltage, so every AC operating point took
+       about 1,000 iterations of gmin stepping (6 to 8 s at tt), CI took
+       32 minutes, and the VCM replica's short sink had been undone only
+       because its ss_cold operating point needed the transient fallback.
+     - serious
+     - The AC benches read .nodeset hints from the node voltages of a
+       converged operating point at tt and at ss_cold (``make nodesets``);
+       op_check.inc still compares each run with a transient from zero
+       state. The VCM replica's short sink, 3 kΩ and 20 x 20 um on RB are
+       drawn again (T4).
+     - sim law, stability, bandwidth at every corner: figures as before, no
+       fallback; law and stability at ss_cold in 58 s together; the CI run's
+       time is in the README.
+   * - T15
+     - At ff, 85 C, 1.08 V with worst-case resistors the core's input
+       follower had 60 mV of VDS and the input loop's gain was 0.13, so the
+       stability bench found no crossover at that crossing.
+     - serious
+     - Open. The follower's gate resistor at 65 kΩ in place of 78 kΩ (IN
+       about 30 mV lower) raised that gain to 1.9, but widened the output's
+       DC with mismatch at tt, and was not kept. A fix that raises FB
+       (My and its copies longer) rather than lowering IN is not tried yet.
+     - CI on commit 204c62f: amplitude_mismatch -2.73 dB in one sample,
+       idet_dc 3.5 uA; the crossings table.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

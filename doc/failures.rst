@@ -97,10 +97,13 @@ Input follower in triode at ff, 85 C, 1.08 V
    1 kHz was 0.13, so the stability bench found no crossover there (``make
    crossings`` on commit bb9f74c). IN is VB less Mx's VGS, and VB sits on
    IREF times a 78 kΩ rppd, whose corner moves IN by about 35 mV, while FB,
-   My's VGS, falls to 0.33 V at ff, 85 C. 65 kΩ lowers IN by about 30 mV: the
-   loop gain there is 1.9, and 3.4 to 6.7 at the three corners (``signoff sim
-   signoff/agc.toml stability``); My keeps 0.16 V of VDS at ss, -20 C with
-   best-case resistors.
+   My's VGS, falls to 0.33 V at ff, 85 C. 65 kΩ lowered IN by about 30 mV and
+   raised that loop gain to 1.9 (the crossing's stability deck run by hand),
+   but in CI on commit 204c62f one of the ten mismatch samples at tt settled
+   at -2.73 dB with 3 uA of DC at OUT (amplitude_mismatch, limit ±1.4 dB) and
+   idet_dc rose to 3.5 uA: with less VDS, My and its copies turn mismatch in
+   their drain voltages into DC. The resistor is back at 78 kΩ, and the
+   crossing's miss stands in signoff/pending.
 
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,
