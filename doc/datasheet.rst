@@ -49,7 +49,7 @@ How it works
   every block. EN low switches every supply path off and presets the
   integrator to maximum gain, so that the loop acquires from the top.
 
-The gain core is drawn (a gdstk script, 290.9 by 111.5 um, 32,400 um²) and
+The gain core is drawn (a gdstk script, 292.6 by 112.1 um, 32,800 um²) and
 every figure of the core below comes from its extracted netlist. The other
 four blocks are schematics.
 
@@ -117,7 +117,7 @@ Electrical characteristics
 --------------------------
 
 Each figure below comes from ``signoff run signoff/agc.toml`` in ``.ci/run``
-on a fresh clone of commit 9f5280b, at the three corners. "Extracted" means
+on a fresh clone of commit 0443b2f, at the three corners. "Extracted" means
 the gain core's netlist extracted from its layout with the other blocks as
 schematics; "model" means the Verilog-A model fitted in the same run. Min and
 max are over the corners (and over -20 and 85 C for the core's rows); typ is
@@ -126,38 +126,37 @@ tt. Where one figure is given at one corner only, the limit names that corner.
 =============================================  ==========  =========  =======  ==========  =====  =========
 Parameter                                      Limit       Min        Typ      Max         Unit   Source
 =============================================  ==========  =========  =======  ==========  =====  =========
-Gain range within 1.0 dB of a line in dB       >= 24       32.3       32.8     35.5        dB     extracted
-Gain range within 0.5 dB (stretch)             >= 30       28.3       28.8     31.8        dB     extracted
--3 dB bandwidth at maximum gain                >= 10       11.7       12.0     17.4        MHz    extracted
-Law error with mismatch, 30 samples at tt      <= 1.0                          0.44        dB     extracted
-Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.47      -0.09    +0.36       dB     extracted
+Gain range within 1.0 dB of a line in dB       >= 24       32.8       32.8     35.5        dB     extracted
+Gain range within 0.5 dB (stretch)             >= 30       27.3       27.3     31.8        dB     extracted
+-3 dB bandwidth at maximum gain                >= 10       11.3       11.5     16.1        MHz    extracted
+Law error with mismatch, 30 samples at tt      <= 1.0                          0.51        dB     extracted
+Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.46      -0.09    +0.35       dB     extracted
 Settled output at mid-span, tt                 ±0.1                   -0.086               dB     extracted
-Settled output, 10 mismatch samples at tt      ±1.4        -0.88               +1.13       dB     extracted
+Settled output, 10 mismatch samples at tt      ±1.4        -1.01               +0.97       dB     extracted
 THD at mid-span, tt (stretch)                  < 1                    0.85                 %      extracted
-Supply current while settled, 1.2 V, tt        <= 1.0      0.74       0.74     0.78        mA     extracted
+Supply current while settled, 1.2 V, tt        <= 1.0      0.74       0.75     0.78        mA     extracted
 Enable to within 1 dB, mid-span                <= 10       2.75       4.5      7.75        us     extracted
 Settling after a 1 to 10 uA step               <= 5        2.0        3.0      4.75        us     extracted
-Overshoot after that step                      <= 1.0      0.02       0.02     0.21        dB     extracted
+Overshoot after that step                      <= 1.0      0.02       0.02     0.22        dB     extracted
 Power-down current, ff, 85 C, 1.32 V           <= 1                            0.26        uA     extracted
-Start-up after a supply ramp                   <= 5        0          0.01     1.54        us     extracted
-Phase margin of the local loops                >= 45       58.9       64.7                 deg    extracted
+Start-up after a supply ramp                   <= 5        0          0.01     1.55        us     extracted
+Phase margin of the local loops                >= 45       61.1       68.8                 deg    extracted
 Gain of the loops that stay below 1            <= 0.7                 0.53     0.54               extracted
-VCM replica's loop gain at 1 kHz               >= 5        1.18       4.66     6.45               extracted
-Swing of VCM while settled                     <= 10       0.5                 5.3         mV     extracted
-Current into IN against the source's setting   ±0.2        -0.13               -0.02       dB     extracted
-IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 1.14                 uA     extracted
+VCM replica's loop gain at 1 kHz               >= 5        7.4        9.1      11.2               extracted
+Swing of VCM while settled                     <= 10       0.7                 5.7         mV     extracted
+Current into IN against the source's setting   ±0.2        -0.14               -0.02       dB     extracted
+IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 2.16                 uA     extracted
 Detector gain at 3x against 1x                 ±10         -4.7       -2.1     -0.7        %      schematic
 Integrator gm spread over the window           <= 10       7.3        8.7      8.7         %      schematic
 Integrator current sources' spare              >= 50       66         90       90          mV     schematic
 VTOP source's spare beyond saturation          >= 50       132        329      556         mV     extracted
-Model against transistors, gain law            <= 0.5      0.043      0.064    0.072       dB     model
-Model's own settled output at mid-span         4.21-5.94   4.77       4.92     5.04        uA     model
+Model against transistors, gain law            <= 0.5      0.044      0.064    0.072       dB     model
+Model's own settled output at mid-span         4.21-5.94   4.77       4.89     5.02        uA     model
 =============================================  ==========  =========  =======  ==========  =====  =========
 
-Missed rows, as the last run printed them: IDET's DC with mismatch (1.14 uA
-against 0.3 uA, 3 sigma) and the VCM replica's loop gain (1.18 at ff_hot and
-4.66 at tt against 5), which stand in signoff/pending with their reasons, and
-the 0.5 dB gain range, a stretch row, which gates nothing.
+Missed rows, as the last run printed them: IDET's DC with mismatch (2.16 uA
+against 0.3 uA, 3 sigma), which stands in signoff/pending with its reason,
+and the 0.5 dB gain range, a stretch row, which gates nothing.
 
 Curves
 ------
@@ -202,11 +201,20 @@ long sweeps: settled output and THD against input from 0.3 to 30 uA, every
 step between 1, 3.16 and 10 uA, and enable time against input.
 
 At tt the model's loop was compared with the transistor benches on the
-mid-span settled level, the 1 to 10 uA step and THD at mid-span; the table
-is in doc/model.rst. That comparison and the long sweeps (doc/model) were
-made on an earlier commit (1923dd0 and dcb1c36), before the detector's
-follower and the integrator's common node were repaired, and were not run
-again on the final design. The amplitude plot above carries that sweep.
+mid-span settled level, the 1 to 10 uA step and THD at mid-span (``make
+model-compare`` at commit 0443b2f, extracted core):
+
+=========================================  ===========  ======
+Figure at tt                               Transistors  Model
+=========================================  ===========  ======
+Settled output at mid-span (dB re 5 uA)    -0.081       -0.185
+THD at mid-span (%)                        0.85         0.99
+1 to 10 uA step, settling to 1 dB (us)     3.0          2.75
+1 to 10 uA step, overshoot (dB)            0.019        0.011
+=========================================  ===========  ======
+
+The long sweeps in doc/model (``make model-sweeps``) were run at the same
+commit; the amplitude plot above carries their settled output.
 
 What changed from the original
 ------------------------------
@@ -263,15 +271,13 @@ Open items
 These rows of the specification and of the project are not met, or not
 built, and stand in signoff/pending with their best figures:
 
-* IDET's DC with mismatch: 1.14 uA, 3 sigma at tt (aim 0.3 uA). The
-  settled amplitude with mismatch is still within ±1.4 dB.
-* The VCM replica's loop gain: 1.18 at ff_hot and 4.66 at tt (limit 5),
-  after three recorded attempts. VCM still follows IN within 5.3 mV while
-  settled.
-* The crossings table is of an earlier commit; the detector and the
-  integrator were repaired since and only the integrator's bench was run
-  again at the crossings.
-* CI takes longer than its aim of 30 minutes on 8 cores.
+* IDET's DC with mismatch: 2.16 uA, 3 sigma at tt (aim 0.3 uA), after
+  three recorded attempts. The settled amplitude with mismatch is still
+  within ±1.4 dB.
+* At the crossings of the ranges (doc/crossings.rst): at ff, 85 C, 1.08 V
+  with worst-case passives the core's input follower is near triode (loop
+  gain 0.13), and at ss, -20 C, 1.08 V with best-case passives ngspice finds
+  no operating point for the whole loop's amplitude deck.
 
-The stretch row of a 30 dB range within 0.5 dB of a line is missed (28.3 dB
-at its worst corner); a stretch row gates nothing.
+The stretch row of a 30 dB range within 0.5 dB of a line is missed (27.3 dB
+at its worst, tt, 85 C); a stretch row gates nothing.

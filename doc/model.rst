@@ -125,7 +125,7 @@ Results
 
 The figures below come from the model bench as ``make model-sweeps`` ran it
 (``signoff sim signoff/agc.toml model --corner CORNER``, one corner at a
-time) at commit 1923dd0, with the core extracted from its drawn layout and
+time) at commit 0443b2f, with the core extracted from its drawn layout and
 the other blocks as schematics. CPU is that of ngspice and OpenVAF inside
 the bench, which prints it.
 
@@ -133,27 +133,27 @@ the bench, which prints it.
 Corner   law_error_db    error on the fitted  settled_ua     THD (%)   CPU (s)
          (limit 0.5 dB)  steps (dB)           (4.21 to 5.94)
 =======  ==============  ===================  =============  ========  =========
-tt       0.064           0.071                4.96           1.02      93
-ss_cold  0.072           0.084                5.10           2.13      93
-ff_hot   0.043           0.081                5.12           0.98      88
+tt       0.064           0.072                4.89           0.99      99
+ss_cold  0.072           0.086                4.77           2.01      103
+ff_hot   0.044           0.081                5.02           0.87      78
 =======  ==============  ===================  =============  ========  =========
 
 At tt the model's loop was run beside the transistor benches (``signoff sim
 signoff/agc.toml amplitude --corner tt --at iin_pk=3.162e-6``, ``step`` and
 ``enable``, each run once with the extracted core), with the benches' own
-timelines and windows. The table is doc/model/compare_tt.csv, which ``make
-model-compare`` writes.
+timelines and windows, at commit 0443b2f. The table is
+doc/model/compare_tt.csv, which ``make model-compare`` writes.
 
-==========================================  ===========  =====
+==========================================  ===========  ======
 Figure at tt                                Transistors  Model
-==========================================  ===========  =====
-settled output at mid-span (dB re 5 uA)     -0.009       -0.061
-THD at mid-span (%)                         0.87         1.02
+==========================================  ===========  ======
+settled output at mid-span (dB re 5 uA)     -0.081       -0.185
+THD at mid-span (%)                         0.85         0.99
 1 to 10 uA step, settling to 1 dB (us)      3.0          2.75
-1 to 10 uA step, overshoot (dB)             0.017        0.010
-10 to 1 uA release to 1 dB (us)             7.4          6.9
-enable to within 1 dB at mid-span (us)      4.0          4.0
-==========================================  ===========  =====
+1 to 10 uA step, overshoot (dB)             0.019        0.011
+10 to 1 uA release to 1 dB (us)             7.5          7.1
+enable to within 1 dB at mid-span (us)      4.5          4.0
+==========================================  ===========  ======
 
 The model's THD at mid-span is within a factor of 1.5 of the transistors',
 so amplitude.csv carries the model's THD against input. Settling times are

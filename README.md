@@ -24,7 +24,7 @@ block, and EN powers the macro down.
 ```
 
 Every block is on transistors and the loop is closed. The gain core is drawn
-by a gdstk script (``make layout``, 32,400 um², 290.9 by 111.5 um) and passes
+by a gdstk script (``make layout``, 32,800 um², 292.6 by 112.1 um) and passes
 the kit's DRC and LVS in its own configuration, signoff/core.toml, and every
 bench of signoff/agc.toml simulates its extracted netlist. The other blocks
 are schematics. A Verilog-A model of the macro (model/agc.va) is fitted at
@@ -41,7 +41,7 @@ last line is `SIGNOFF PASS` is signed off.
 ## Results
 
 The figures below come from `signoff run signoff/agc.toml` inside `.ci/run`
-in a fresh clone of commit 9f5280b with an empty HOME, at the corners of the
+in a fresh clone of commit 0443b2f with an empty HOME, at the corners of the
 locked limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C, worst-case
 passives; ff_hot: ff, 1.32 V, 85 C, best-case passives). The core rows run at
 -20 and 85 C at each corner. In every run the gain core is the netlist
@@ -51,34 +51,36 @@ model rows come from the Verilog-A model fitted to those runs. The
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.3 dB (ff_hot, 85 C) | met |
-| -3 dB bandwidth at maximum gain | at least 10 MHz | 12.0 MHz (85 C) | 11.7 MHz (ff_hot, 85 C) | met |
-| Law error with mismatch, 30 samples | at most 1.0 dB | 0.44 dB | | met |
-| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.03 dB | -0.47 dB (ss_cold) | met |
+| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.8 dB (tt, 85 C) | met |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.5 MHz (85 C) | 11.3 MHz (ff_hot, 85 C) | met |
+| Law error with mismatch, 30 samples | at most 1.0 dB | 0.51 dB | | met |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.03 dB | -0.46 dB (ss_cold) | met |
 | Settled amplitude at mid-span, typical | ±0.1 dB | -0.086 dB | | met |
-| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -0.88 to +1.13 dB | | met |
-| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 1.14 uA (1 uA) | | missed |
+| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -1.01 to +0.97 dB | | met |
+| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 2.16 uA (1 uA) | | missed |
 | Supply current at mid-span | at most 1.0 mA | 0.74 to 0.78 mA | | met |
 | Enable to within 1 dB | at most 10 us | 4.5 us | 7.75 us (ss_cold) | met |
 | Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.75 us (ss_cold) | met |
 | Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.21 dB (ff_hot) | met |
 | Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
-| Phase margin of the local loops | at least 45 deg | 64.7 deg | 58.9 deg (ss_cold) | met |
-| VCM replica's loop gain | at least 5 | 4.66 | 1.18 (ff_hot) | missed |
-| Start-up after a supply ramp | at most 5 us | 0.01 us | 1.54 us (ss_cold) | met |
+| Phase margin of the local loops | at least 45 deg | 68.8 deg | 61.1 deg (ff_hot) | met |
+| VCM replica's loop gain | at least 5 | 9.1 | 7.4 (ff_hot) | met |
+| Start-up after a supply ramp | at most 5 us | 0.01 us | 1.55 us (ss_cold) | met |
 | Model against transistors, gain law | at most 0.5 dB | 0.064 dB | 0.072 dB (ss_cold) | met |
 | THD at mid-span (stretch) | below 1% | 0.85% | | met |
-| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 28.3 dB (ss_cold, -20 C) | missed |
+| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 27.3 dB (tt, 85 C) | missed |
 
-`.ci/run` on commit 9f5280b, in a fresh clone with an empty HOME, passed
-(exit 0) in 1,940 s (32 minutes) on 8 cores, against the aim of 30 minutes
-(signoff/pending, ci_time). Its verdicts: `SIGNOFF OPEN agc` (the two missed
-rows above stand in signoff/pending) and `SIGNOFF PASS core`.
+`.ci/run` on commit 0443b2f, in a fresh clone with an empty HOME, passed
+(exit 0) in 1,034 s (17 minutes) on 8 cores, within the aim of 30 minutes.
+Its verdicts: `SIGNOFF OPEN agc` (the one missed binding row above stands in
+signoff/pending) and `SIGNOFF PASS core`. The AC benches start their
+operating points from converged node voltages (`make nodesets`), which cut
+each one from about 1,000 Newton iterations to a few.
 
-The drawn core measures 290.9 by 111.5 um (32,400 um², the LVS check's
+The drawn core measures 292.6 by 112.1 um (32,800 um², the LVS check's
 figure). signoff/core.toml holds it to DRC, LVS and extraction and to one row
 on the core alone: its bandwidth at maximum gain, fed by ideal bias
-stand-ins, 11.8 MHz at tt, 85 C. `make kitrules` finds its worst LU.b tie
+stand-ins, 11.3 MHz at tt, 85 C and 11.1 MHz at ff_hot, 85 C. `make kitrules` finds its worst LU.b tie
 distance at 6.0 um (limit 20 um) and its least wide-line space at 0.80 um on
 Metal2 to 5 (limits 0.24 and 0.6 um).
 
@@ -90,8 +92,11 @@ every corner).
 
 The crossings of the specification's ranges (ss and ff at 1.08 V and both
 ends of the temperature range, worst- and best-case passives) are in
-[doc/crossings.rst](doc/crossings.rst), run on an earlier commit; see
-signoff/pending for what changed since.
+[doc/crossings.rst](doc/crossings.rst), run on commit 0443b2f. Two misses
+there stand in signoff/pending: the core's input follower near triode at
+ff, 85 C, 1.08 V with worst-case passives (loop gain 0.13), and no
+operating point for the amplitude deck at ss, -20 C, 1.08 V with best-case
+passives.
 
 ## Using it
 
