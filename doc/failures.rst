@@ -105,6 +105,14 @@ Input follower in triode at ff, 85 C, 1.08 V
    their drain voltages into DC. The resistor is back at 78 kΩ, and the
    crossing's miss stands in signoff/pending.
 
+Whole loop without an operating point at ss, -20 C, 1.08 V, best-case passives
+   At that crossing the amplitude deck, with the integrator closing the loop,
+   finds no operating point: gmin stepping, source stepping and the transient
+   fallback fail, the last at its first time point on the IREF source's node
+   (``make crossings`` on commit 0443b2f). The AC benches, with the control
+   current forced, converge there. Started from the AC benches' ss_cold node
+   voltages the deck failed the same way. Cause not found yet; no fix.
+
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,
    and small sizes at the input moved the bandwidth between 8 and 23 MHz. PC
