@@ -55,7 +55,7 @@ plots: gmid netlists layout
 	$(PYTHON) scripts/plots.py enable --run $(PLOTRUN) --out doc/enable_tt.png
 	$(PYTHON) scripts/plots.py amplitude --run $(PLOTRUN) --out doc/amplitude.png
 
-# starting guess of the AC benches' operating point, from a converged one at tt
+# starting guess of the AC benches' operating points, from converged ones at tt and at ss_cold
 nodesets: gmid netlists layout
 	$(PYTHON) scripts/nodesets.py
 

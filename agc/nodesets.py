@@ -4,7 +4,7 @@ The AC benches (law, law_mc, bandwidth, stability) linearise the macro at an
 operating point. From the bias lines' hints alone, ngspice's first Newton
 iteration on the macro gives no finite voltage, and each operating point then
 takes about 1,000 iterations of gmin stepping. Started from the node voltages
-of a converged operating point at tt, it takes a few. The hints only start the
+of a converged operating point at tt or at ss_cold, it takes a few. The hints only start the
 iteration: op_check.inc still compares every AC run's operating point with a
 transient from zero state.
 """

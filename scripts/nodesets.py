@@ -39,11 +39,10 @@ def main():
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "nodesets")
     parser.add_argument("--out", type=Path, default=ROOT / "benches")
     args = parser.parse_args()
+    names = [corner for corner, _, _ in CORNERS]
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-            found = dict(zip([corner for corner, _, _ in CORNERS],
-                             pool.map(lambda corner: operating_point(args.run, corner),
-                                      [corner for corner, _, _ in CORNERS])))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+            found = dict(zip(names, pool.map(lambda corner: operating_point(args.run, corner), names)))
     except MeasureError as error:
         sys.exit(f"nodesets: {error}")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
