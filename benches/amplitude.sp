@@ -2,8 +2,11 @@ settled amplitude of the macro
 * The macro is wired here from its blocks, as in cells/agc_top.spice, so that a
 * probe can sit in IDET between the buffer and the detector. Keep the two alike.
 
-* supply
-vdd vdd 0 {vdd}
+* supply ramp from zero before the enable, as at power-on. With the supply
+* held at its full value from the start, ngspice found no operating point of
+* the powered-down loop at ss, -20 C, 1.08 V with best-case passives; from a
+* zero supply it starts from the zero state.
+vdd vdd 0 pwl(0 0 0.1u {vdd})
 
 .include $ROOT/benches/reference.inc
 
@@ -45,8 +48,8 @@ ren en_drive en 1k
 * input tone from IN to VSS
 iin in_src 0 sin(0 {iin_pk} 2meg)
 
-* OUT held at vdd/2, then 0.4 V, then vdd - 0.4 V
-vhold hold 0 pwl(0 {vdd/2} 14u {vdd/2} 14.1u 0.4 18u 0.4 18.1u {vdd-0.4})
+* OUT held at vdd/2 (rising with the supply), then 0.4 V, then vdd - 0.4 V
+vhold hold 0 pwl(0 0 0.1u {vdd/2} 14u {vdd/2} 14.1u 0.4 18u 0.4 18.1u {vdd-0.4})
 
 .options method=gear
 .control
