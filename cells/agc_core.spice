@@ -37,24 +37,27 @@ xmdcni NI NC NIm VSS sg13_lv_nmos w=1.3u l=0.5u
 * bias the input follower at 2B
 * B = 2.5 IREF = 1.67 Io covers the X peak and leaves B - 1.4 Io for Ybar at the top clamp
 * Mx: ten fingers in weak inversion (gm/ID 22, L = 0.35u tt table) for a fast IN pole
-* My: four 2u fingers at L = 2u, the copies below two fingers each
+* My: four 1.3u fingers at L = 2u, the copies below two fingers each. Narrow for
+* FB: with 2u fingers FB fell to 0.33 V at ff, 85 C, 1.08 V, worst-case resistors, and
+* Mx had 60 mV of VDS; 1.3u lifts FB by 50 mV with less gate charge, where L = 3u cost
+* 0.5 MHz of bandwidth and raised THD
 xmpfb Pfbm PR VDD VDD sg13_lv_pmos w=40u l=2.15u ng=20
 xmpcfb FB PC Pfbm VDD sg13_lv_pmos w=2.7u l=0.35u
 xmfx FB VB IN VSS sg13_lv_nmos w=20u l=0.35u ng=10
-xmfy IN FB VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+xmfy IN FB VSS VSS sg13_lv_nmos w=5.2u l=2u ng=4
 xmfoff FB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * copy half the input current, B + IN/2
 * cascodes at Mx's density hold each copy's drain at IN's voltage
-xmhy4 H4 FB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xmhy4 H4 FB VSS VSS sg13_lv_nmos w=2.6u l=2u ng=2
 xmhx4 S4 VB H4 VSS sg13_lv_nmos w=10u l=0.35u ng=5
-xmhy3 H3 FB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xmhy3 H3 FB VSS VSS sg13_lv_nmos w=2.6u l=2u ng=2
 xmhx3 S3 VB H3 VSS sg13_lv_nmos w=10u l=0.35u ng=5
-xmhy2 H2 FB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xmhy2 H2 FB VSS VSS sg13_lv_nmos w=2.6u l=2u ng=2
 xmhx2 S2 VB H2 VSS sg13_lv_nmos w=10u l=0.35u ng=5
-xmhy1 H1 FB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xmhy1 H1 FB VSS VSS sg13_lv_nmos w=2.6u l=2u ng=2
 xmhx1 S1 VB H1 VSS sg13_lv_nmos w=10u l=0.35u ng=5
-xmhy0 H0 FB VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xmhy0 H0 FB VSS VSS sg13_lv_nmos w=2.6u l=2u ng=2
 xmhx0 S0 VB H0 VSS sg13_lv_nmos w=10u l=0.35u ng=5
 
 * replicate the input voltage on VCM
