@@ -312,12 +312,12 @@ layout unless a run says ``--schematic``.
        follower had 60 mV of VDS and the input loop's gain was 0.13, so the
        stability bench found no crossover at that crossing.
      - serious
-     - Open. The follower's gate resistor at 65 kΩ in place of 78 kΩ (IN
-       about 30 mV lower) raised that gain to 1.9, but widened the output's
-       DC with mismatch at tt, and was not kept. A fix that raises FB
-       (My and its copies longer) rather than lowering IN is not tried yet.
-     - CI on commit 204c62f: amplitude_mismatch -2.73 dB in one sample,
-       idet_dc 3.5 uA; the crossings table.
+     - My and its copies in 1.3u fingers in place of 2u at the same L lift
+       FB by 50 mV there. A lower gate resistor (mismatch DC at tt) and
+       longer My (bandwidth 9.64 MHz at L = 4u, THD 1.03% at L = 3u) were
+       tried first and not kept; see the design failures.
+     - crossings table on commit 1be0f72: loop gain 1.48 with 118 degrees
+       at that crossing (signoff sim); bandwidth 11.48 MHz at ff_hot, 85 C.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

@@ -97,21 +97,52 @@ Input follower in triode at ff, 85 C, 1.08 V
    1 kHz was 0.13, so the stability bench found no crossover there (``make
    crossings`` on commit bb9f74c). IN is VB less Mx's VGS, and VB sits on
    IREF times a 78 kΩ rppd, whose corner moves IN by about 35 mV, while FB,
-   My's VGS, falls to 0.33 V at ff, 85 C. 65 kΩ lowered IN by about 30 mV and
-   raised that loop gain to 1.9 (the crossing's stability deck run by hand),
-   but in CI on commit 204c62f one of the ten mismatch samples at tt settled
-   at -2.73 dB with 3 uA of DC at OUT (amplitude_mismatch, limit ±1.4 dB) and
-   idet_dc rose to 3.5 uA: with less VDS, My and its copies turn mismatch in
-   their drain voltages into DC. The resistor is back at 78 kΩ, and the
-   crossing's miss stands in signoff/pending.
+   My's VGS, falls to 0.33 V at ff, 85 C. At that crossing FB lies only
+   about 0.11 V above My's saturation voltage, and that space is shared by
+   Mx's VDS and the margin of My's copies, whose drains sit at IN. Four
+   attempts, each on the extracted core unless it says schematic:
+
+   1. 65 kΩ in place of 78 kΩ lowered IN by about 30 mV and raised the loop
+      gain to 1.9, but in CI on commit 204c62f one of the ten mismatch
+      samples at tt settled at -2.73 dB with 3 uA of DC at OUT
+      (amplitude_mismatch, limit ±1.4 dB) and idet_dc rose to 3.5 uA: with
+      less VDS, My and its copies turn mismatch in their drain voltages into
+      DC. Not kept.
+   2. My and its copies at L = 4u lifted FB to 0.40 V and the crossing's
+      loop gain to 1.87, but their gate charge took the bandwidth at tt,
+      85 C to 9.64 MHz (limit 10). Not kept.
+   3. L = 3u: loop gain 1.07 at the crossing, bandwidth 10.80 MHz at tt,
+      85 C and 10.74 at ff_hot, 85 C, but THD at tt rose from 0.85 to
+      1.03%. Not kept.
+   4. Kept: My and its copies at L = 2u in 1.3u fingers in place of 2u
+      (W/L two thirds of before, with less gate area). FB rises by 50 mV at
+      the crossing (schematic, 0.377 V), the loop gain there is 1.48 with
+      118 degrees, the bandwidth is 11.54 MHz at tt, 85 C and 11.48 at
+      ff_hot, 85 C, THD at tt 0.81%, amplitude_mismatch -1.12 to +0.97 dB
+      and idet_dc 2.29 uA (signoff sim at tt, ff_hot and the crossing, on the
+      design of commit 1be0f72 before its nodeset hints were made again). The
+      copies' saturation margin at ss, -20 C, 1.08 V with best-case
+      resistors falls from 44 to 23 mV by the model's saturation voltage
+      (schematic operating point); My has the same VDS, so the copies stay
+      matched to it.
+
+   Attempts 2 and 3 were run with signoff sim on working trees that were
+   not committed.
 
 Whole loop without an operating point at ss, -20 C, 1.08 V, best-case passives
    At that crossing the amplitude deck, with the integrator closing the loop,
-   finds no operating point: gmin stepping, source stepping and the transient
-   fallback fail, the last at its first time point on the IREF source's node
-   (``make crossings`` on commit 0443b2f). The AC benches, with the control
-   current forced, converge there. Started from the AC benches' ss_cold node
-   voltages the deck failed the same way. Cause not found yet; no fix.
+   found no operating point: gmin stepping, source stepping and the transient
+   fallback failed, the last at its first time point on the IREF source's node
+   (``make crossings`` on commit 0443b2f). Started from the AC benches'
+   ss_cold node voltages the deck failed the same way. The bias generator
+   alone needs source stepping at every corner, and at ss, -20 C with
+   worst-case passives the whole loop was reached only by the transient
+   fallback, so the powered-down loop at the full supply was at the edge of
+   what ngspice finds. The amplitude deck now ramps the supply from 0 V over
+   0.1 us before EN rises, as at power-on, so the operating point is the
+   zero state: by hand at that crossing the loop settled at -0.43 dB with
+   0.99% THD, and at tt the deck gives the figures it gave before
+   (function_typical -0.086 dB, THD 0.85%, commit 199c0ed).
 
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,

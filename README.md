@@ -92,11 +92,12 @@ every corner).
 
 The crossings of the specification's ranges (ss and ff at 1.08 V and both
 ends of the temperature range, worst- and best-case passives) are in
-[doc/crossings.rst](doc/crossings.rst), run on commit 0443b2f. Two misses
-there stand in signoff/pending: the core's input follower near triode at
-ff, 85 C, 1.08 V with worst-case passives (loop gain 0.13), and no
-operating point for the amplitude deck at ss, -20 C, 1.08 V with best-case
-passives.
+[doc/crossings.rst](doc/crossings.rst), run on commit 1be0f72. Every binding
+row is met there; the stretch rows and the typical mid-span level, a row set
+at tt alone, are printed as missed. The input follower's loop at ff, 85 C,
+1.08 V with worst-case passives has a gain of 1.48 at 1 kHz and 118 degrees
+of margin, and the whole loop settles at -0.44 dB at ss, -20 C, 1.08 V with
+best-case passives.
 
 ## Using it
 
