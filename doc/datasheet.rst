@@ -202,13 +202,13 @@ step between 1, 3.16 and 10 uA, and enable time against input.
 
 At tt the model's loop was compared with the transistor benches on the
 mid-span settled level, the 1 to 10 uA step and THD at mid-span (``make
-model-compare`` at commit 0443b2f, extracted core):
+model-compare`` at commit 1be0f72, extracted core):
 
 =========================================  ===========  ======
 Figure at tt                               Transistors  Model
 =========================================  ===========  ======
-Settled output at mid-span (dB re 5 uA)    -0.081       -0.185
-THD at mid-span (%)                        0.85         0.99
+Settled output at mid-span (dB re 5 uA)    -0.080       -0.187
+THD at mid-span (%)                        0.81         0.96
 1 to 10 uA step, settling to 1 dB (us)     3.0          2.75
 1 to 10 uA step, overshoot (dB)            0.019        0.011
 =========================================  ===========  ======
