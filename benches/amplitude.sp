@@ -4,8 +4,8 @@ settled amplitude of the macro
 
 * supply ramp from zero before the enable, as at power-on. With the supply
 * held at its full value from the start, ngspice found no operating point of
-* the powered-down loop at ss, -20 C, 1.08 V with best-case passives; from a
-* zero supply it starts from the zero state.
+* the powered-down loop at ss, -20 C, 1.08 V with best-case passives; with the
+* supply at 0 V its transient fallback finds one there.
 vdd vdd 0 pwl(0 0 0.1u {vdd})
 
 .include $ROOT/benches/reference.inc

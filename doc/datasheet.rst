@@ -117,7 +117,7 @@ Electrical characteristics
 --------------------------
 
 Each figure below comes from ``signoff run signoff/agc.toml`` in ``.ci/run``
-on a fresh clone of commit 0443b2f, at the three corners. "Extracted" means
+on a fresh clone of commit 89ade14, at the three corners. "Extracted" means
 the gain core's netlist extracted from its layout with the other blocks as
 schematics; "model" means the Verilog-A model fitted in the same run. Min and
 max are over the corners (and over -20 and 85 C for the core's rows); typ is
@@ -127,34 +127,34 @@ tt. Where one figure is given at one corner only, the limit names that corner.
 Parameter                                      Limit       Min        Typ      Max         Unit   Source
 =============================================  ==========  =========  =======  ==========  =====  =========
 Gain range within 1.0 dB of a line in dB       >= 24       32.8       32.8     35.5        dB     extracted
-Gain range within 0.5 dB (stretch)             >= 30       27.3       27.3     31.8        dB     extracted
--3 dB bandwidth at maximum gain                >= 10       11.3       11.5     16.1        MHz    extracted
+Gain range within 0.5 dB (stretch)             >= 30       27.1       27.3     31.8        dB     extracted
+-3 dB bandwidth at maximum gain                >= 10       11.5       11.5     16.2        MHz    extracted
 Law error with mismatch, 30 samples at tt      <= 1.0                          0.51        dB     extracted
-Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.46      -0.09    +0.35       dB     extracted
-Settled output at mid-span, tt                 ±0.1                   -0.086               dB     extracted
-Settled output, 10 mismatch samples at tt      ±1.4        -1.01               +0.97       dB     extracted
-THD at mid-span, tt (stretch)                  < 1                    0.85                 %      extracted
+Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.47      -0.09    +0.35       dB     extracted
+Settled output at mid-span, tt                 ±0.1                   -0.087               dB     extracted
+Settled output, 10 mismatch samples at tt      ±1.4        -1.12               +0.97       dB     extracted
+THD at mid-span, tt (stretch)                  < 1                    0.81                 %      extracted
 Supply current while settled, 1.2 V, tt        <= 1.0      0.74       0.75     0.78        mA     extracted
 Enable to within 1 dB, mid-span                <= 10       2.75       4.5      7.75        us     extracted
 Settling after a 1 to 10 uA step               <= 5        2.0        3.0      4.75        us     extracted
-Overshoot after that step                      <= 1.0      0.02       0.02     0.22        dB     extracted
+Overshoot after that step                      <= 1.0      0.02       0.02     0.19        dB     extracted
 Power-down current, ff, 85 C, 1.32 V           <= 1                            0.26        uA     extracted
-Start-up after a supply ramp                   <= 5        0          0.01     1.55        us     extracted
-Phase margin of the local loops                >= 45       61.1       68.8                 deg    extracted
+Start-up after a supply ramp                   <= 5        0          0.01     2.26        us     extracted
+Phase margin of the local loops                >= 45       61.1       68.7                 deg    extracted
 Gain of the loops that stay below 1            <= 0.7                 0.53     0.54               extracted
-VCM replica's loop gain at 1 kHz               >= 5        7.4        9.1      11.2               extracted
-Swing of VCM while settled                     <= 10       0.7                 5.7         mV     extracted
-Current into IN against the source's setting   ±0.2        -0.14               -0.02       dB     extracted
-IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 2.16                 uA     extracted
+VCM replica's loop gain at 1 kHz               >= 5        7.5        9.2      11.2               extracted
+Swing of VCM while settled                     <= 10       0.7                 5.6         mV     extracted
+Current into IN against the source's setting   ±0.2        -0.09               -0.03       dB     extracted
+IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 2.29                 uA     extracted
 Detector gain at 3x against 1x                 ±10         -4.7       -2.1     -0.7        %      schematic
 Integrator gm spread over the window           <= 10       7.3        8.7      8.7         %      schematic
 Integrator current sources' spare              >= 50       66         90       90          mV     schematic
 VTOP source's spare beyond saturation          >= 50       132        329      556         mV     extracted
-Model against transistors, gain law            <= 0.5      0.044      0.064    0.072       dB     model
+Model against transistors, gain law            <= 0.5      0.044      0.064    0.074       dB     model
 Model's own settled output at mid-span         4.21-5.94   4.77       4.89     5.02        uA     model
 =============================================  ==========  =========  =======  ==========  =====  =========
 
-Missed rows, as the last run printed them: IDET's DC with mismatch (2.16 uA
+Missed rows, as the last run printed them: IDET's DC with mismatch (2.29 uA
 against 0.3 uA, 3 sigma), which stands in signoff/pending with its reason,
 and the 0.5 dB gain range, a stretch row, which gates nothing.
 
@@ -271,12 +271,12 @@ Open items
 These rows of the specification and of the project are not met, or not
 built, and stand in signoff/pending with their best figures:
 
-* IDET's DC with mismatch: 2.16 uA, 3 sigma at tt (aim 0.3 uA), after
+* IDET's DC with mismatch: 2.29 uA, 3 sigma at tt (aim 0.3 uA), after
   three recorded attempts. The settled amplitude with mismatch is still
   within ±1.4 dB.
 
 At the crossings of the ranges (doc/crossings.rst, commit 1be0f72, extracted
 core) every binding row is met.
 
-The stretch row of a 30 dB range within 0.5 dB of a line is missed (27.3 dB
-at its worst, tt, 85 C); a stretch row gates nothing.
+The stretch row of a 30 dB range within 0.5 dB of a line is missed (27.1 dB
+at its worst, ff_hot, 85 C); a stretch row gates nothing.

@@ -317,7 +317,8 @@ layout unless a run says ``--schematic``.
        longer My (bandwidth 9.64 MHz at L = 4u, THD 1.03% at L = 3u) were
        tried first and not kept; see the design failures.
      - crossings table on commit 1be0f72: loop gain 1.48 with 118 degrees
-       at that crossing (signoff sim); bandwidth 11.48 MHz at ff_hot, 85 C.
+       at that crossing; CI on commit 89ade14: bandwidth 11.48 MHz at
+       ff_hot, 85 C, THD 0.81% at tt.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

@@ -135,14 +135,18 @@ Whole loop without an operating point at ss, -20 C, 1.08 V, best-case passives
    fallback failed, the last at its first time point on the IREF source's node
    (``make crossings`` on commit 0443b2f). Started from the AC benches'
    ss_cold node voltages the deck failed the same way. The bias generator
-   alone needs source stepping at every corner, and at ss, -20 C with
-   worst-case passives the whole loop was reached only by the transient
-   fallback, so the powered-down loop at the full supply was at the edge of
-   what ngspice finds. The amplitude deck now ramps the supply from 0 V over
-   0.1 us before EN rises, as at power-on, so the operating point is the
-   zero state: by hand at that crossing the loop settled at -0.43 dB with
-   0.99% THD, and at tt the deck gives the figures it gave before
-   (function_typical -0.086 dB, THD 0.85%, commit 199c0ed).
+   alone, enabled, needed source stepping in every run by hand (ss at -20, 0
+   and 27 C, tt at -20 C), and at ss, -20 C with worst-case passives the
+   whole loop was reached only by the transient fallback, so the
+   powered-down loop at the full supply was at the edge of what ngspice
+   finds. The amplitude deck now ramps the supply from 0 V over 0.1 us
+   before EN rises, as at power-on. With the supply at 0 V at the start,
+   gmin and source stepping still fail, but the transient fallback then
+   finds the operating point. Run by hand at that crossing with the input
+   sink of commit 199c0ed, the loop settled at -0.43 dB with 0.99% THD, and
+   at tt the deck gave the figures it gave before (function_typical
+   -0.086 dB, THD 0.85%). The crossings table on commit 1be0f72 has -0.44 dB
+   there.
 
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,

@@ -41,7 +41,7 @@ last line is `SIGNOFF PASS` is signed off.
 ## Results
 
 The figures below come from `signoff run signoff/agc.toml` inside `.ci/run`
-in a fresh clone of commit 0443b2f with an empty HOME, at the corners of the
+in a fresh clone of commit 89ade14 with an empty HOME, at the corners of the
 locked limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C, worst-case
 passives; ff_hot: ff, 1.32 V, 85 C, best-case passives). The core rows run at
 -20 and 85 C at each corner. In every run the gain core is the netlist
@@ -52,26 +52,26 @@ model rows come from the Verilog-A model fitted to those runs. The
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.8 dB (tt, 85 C) | met |
-| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.5 MHz (85 C) | 11.3 MHz (ff_hot, 85 C) | met |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.5 MHz (85 C) | 11.5 MHz (ff_hot, 85 C) | met |
 | Law error with mismatch, 30 samples | at most 1.0 dB | 0.51 dB | | met |
-| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.03 dB | -0.46 dB (ss_cold) | met |
-| Settled amplitude at mid-span, typical | ±0.1 dB | -0.086 dB | | met |
-| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -1.01 to +0.97 dB | | met |
-| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 2.16 uA (1 uA) | | missed |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.04 dB | -0.47 dB (ss_cold) | met |
+| Settled amplitude at mid-span, typical | ±0.1 dB | -0.087 dB | | met |
+| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -1.12 to +0.97 dB | | met |
+| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 2.29 uA (1 uA) | | missed |
 | Supply current at mid-span | at most 1.0 mA | 0.74 to 0.78 mA | | met |
 | Enable to within 1 dB | at most 10 us | 4.5 us | 7.75 us (ss_cold) | met |
 | Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.75 us (ss_cold) | met |
-| Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.21 dB (ff_hot) | met |
+| Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.19 dB (ff_hot) | met |
 | Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
-| Phase margin of the local loops | at least 45 deg | 68.8 deg | 61.1 deg (ff_hot) | met |
-| VCM replica's loop gain | at least 5 | 9.1 | 7.4 (ff_hot) | met |
-| Start-up after a supply ramp | at most 5 us | 0.01 us | 1.55 us (ss_cold) | met |
-| Model against transistors, gain law | at most 0.5 dB | 0.064 dB | 0.072 dB (ss_cold) | met |
-| THD at mid-span (stretch) | below 1% | 0.85% | | met |
-| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 27.3 dB (tt, 85 C) | missed |
+| Phase margin of the local loops | at least 45 deg | 68.7 deg | 61.1 deg (ff_hot) | met |
+| VCM replica's loop gain | at least 5 | 9.2 | 7.5 (ff_hot) | met |
+| Start-up after a supply ramp | at most 5 us | 0.01 us | 2.26 us (ss_cold) | met |
+| Model against transistors, gain law | at most 0.5 dB | 0.064 dB | 0.074 dB (ss_cold) | met |
+| THD at mid-span (stretch) | below 1% | 0.81% | | met |
+| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 27.1 dB (ff_hot, 85 C) | missed |
 
-`.ci/run` on commit 0443b2f, in a fresh clone with an empty HOME, passed
-(exit 0) in 1,034 s (17 minutes) on 8 cores, within the aim of 30 minutes.
+`.ci/run` on commit 89ade14, in a fresh clone with an empty HOME, passed
+(exit 0) in 1,010 s (17 minutes) on 8 cores, within the aim of 30 minutes.
 Its verdicts: `SIGNOFF OPEN agc` (the one missed binding row above stands in
 signoff/pending) and `SIGNOFF PASS core`. The AC benches start their
 operating points from converged node voltages (`make nodesets`), which cut
@@ -80,7 +80,7 @@ each one from about 1,000 Newton iterations to a few.
 The drawn core measures 292.6 by 112.1 um (32,800 um², the LVS check's
 figure). signoff/core.toml holds it to DRC, LVS and extraction and to one row
 on the core alone: its bandwidth at maximum gain, fed by ideal bias
-stand-ins, 11.3 MHz at tt, 85 C and 11.1 MHz at ff_hot, 85 C. `make kitrules` finds its worst LU.b tie
+stand-ins, 11.3 MHz at tt, 85 C and 11.2 MHz at ff_hot, 85 C (same CI run). `make kitrules` finds its worst LU.b tie
 distance at 6.0 um (limit 20 um) and its least wide-line space at 0.80 um on
 Metal2 to 5 (limits 0.24 and 0.6 um).
 
