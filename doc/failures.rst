@@ -108,9 +108,9 @@ Input follower in triode at ff, 85 C, 1.08 V
       (amplitude_mismatch, limit ±1.4 dB) and idet_dc rose to 3.5 uA: with
       less VDS, My and its copies turn mismatch in their drain voltages into
       DC. Not kept.
-   2. My and its copies at L = 4u lifted FB to 0.40 V and the crossing's
-      loop gain to 1.87, but their gate charge took the bandwidth at tt,
-      85 C to 9.64 MHz (limit 10). Not kept.
+   2. My and its copies at L = 4u lifted FB to 0.40 V (schematic) and the
+      crossing's loop gain to 1.87, but their gate charge took the
+      bandwidth at tt, 85 C to 9.64 MHz (limit 10). Not kept.
    3. L = 3u: loop gain 1.07 at the crossing, bandwidth 10.80 MHz at tt,
       85 C and 10.74 at ff_hot, 85 C, but THD at tt rose from 0.85 to
       1.03%. Not kept.
@@ -122,9 +122,9 @@ Input follower in triode at ff, 85 C, 1.08 V
       and idet_dc 2.29 uA (signoff sim at tt, ff_hot and the crossing, on the
       design of commit 1be0f72 before its nodeset hints were made again). The
       copies' saturation margin at ss, -20 C, 1.08 V with best-case
-      resistors falls from 44 to 23 mV by the model's saturation voltage
-      (schematic operating point); My has the same VDS, so the copies stay
-      matched to it.
+      resistors falls from 44 to 23 mV by the PSP device model's saturation
+      voltage (schematic operating point); My has the same VDS, so the
+      copies stay matched to it.
 
    Attempts 2 and 3 were run with signoff sim on working trees that were
    not committed.
@@ -142,11 +142,11 @@ Whole loop without an operating point at ss, -20 C, 1.08 V, best-case passives
    finds. The amplitude deck now ramps the supply from 0 V over 0.1 us
    before EN rises, as at power-on. With the supply at 0 V at the start,
    gmin and source stepping still fail, but the transient fallback then
-   finds the operating point. Run by hand at that crossing with the input
-   sink of commit 199c0ed, the loop settled at -0.43 dB with 0.99% THD, and
-   at tt the deck gave the figures it gave before (function_typical
-   -0.086 dB, THD 0.85%). The crossings table on commit 1be0f72 has -0.44 dB
-   there.
+   finds the operating point. Run by hand at that crossing on the extracted
+   core with the input sink of commit 199c0ed, the loop settled at
+   -0.43 dB with 0.99% THD, and at tt the deck gave the figures it gave
+   before (function_typical -0.086 dB, THD 0.85%). The crossings table on
+   commit 1be0f72 has -0.44 dB there.
 
 Dip near 10 MHz at maximum gain
    At ss, -20 C the core dipped by 2.7 dB near 10 MHz and peaked near 18 MHz,
