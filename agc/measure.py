@@ -135,11 +135,28 @@ def overshoot_db(centres, amplitudes, start, final):
     return float(max(0.0, beyond.max()))
 
 
-def step_response(time, value, period, step_at, back_at, window, tolerance_db=1.0):
+def settled_final(centres, amplitudes, inside, drift_db):
+    """Mean envelope over a window, refused where its two halves differ by more than drift_db."""
+    levels = amplitudes[inside]
+    if len(levels) < 4:
+        raise MeasureError("too few cycles in a settled window")
+    half = len(levels) // 2
+    first, second = float(np.mean(levels[:half])), float(np.mean(levels[-half:]))
+    if first <= 0 or second <= 0:
+        raise MeasureError("a settled window needs positive amplitudes")
+    drift = 20 * math.log10(second / first)
+    if abs(drift) > drift_db:
+        raise MeasureError(f"the level still drifts by {drift:+.3f} dB across its settled window "
+                           f"ending at {centres[inside][-1]:.4g} s")
+    return float(np.mean(levels))
+
+
+def step_response(time, value, period, step_at, back_at, window, tolerance_db=1.0, drift_db=0.05):
     """Settling, overshoot and release of an input step up at step_at and back down at back_at.
 
     The final levels are the mean envelope over the last window before back_at
-    and before the end. Times are in seconds, levels in the waveform's unit.
+    and before the end, and a final whose halves differ by more than drift_db
+    is refused. Times are in seconds, levels in the waveform's unit.
     """
     time, value = _check_wave(time, value)
     centres, amplitudes = envelope(time, value, period, start=step_at - 2 * period, stride=period / 4)
@@ -148,8 +165,8 @@ def step_response(time, value, period, step_at, back_at, window, tolerance_db=1.
     low = centres > time[-1] - window
     if not np.any(high) or not np.any(low):
         raise MeasureError("no settled window after the step")
-    final_high = float(np.mean(amplitudes[high]))
-    final_low = float(np.mean(amplitudes[low]))
+    final_high = settled_final(centres, amplitudes, high, drift_db)
+    final_low = settled_final(centres, amplitudes, low, drift_db)
     return {
         "settle": settling(centres[attack], amplitudes[attack], step_at, final_high, tolerance_db),
         "overshoot_db": overshoot_db(centres[attack], amplitudes[attack], step_at, final_high),

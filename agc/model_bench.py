@@ -19,7 +19,7 @@ MODEL_SOURCE = ROOT / "model" / "agc.va"
 TONE_HZ = 2e6
 POLE_HZ = 10e6
 TARGET_PK = 5e-6
-IREF_BENCH = 3.77e-6
+IREF_BENCH = 3.226e-6
 
 # timeline of benches/model/core.sp
 LAW_RATIOS = [round(0.8 + 0.1 * index, 2) for index in range(17)]
@@ -273,7 +273,7 @@ def model_deck(title, vdd, temp, body, control):
 
 def reference_and_load(suffix):
     """The macro benches' reference, Norton input shunt and channel filter input, one set a copy."""
-    return (f"iref{suffix} 0 iref_src{suffix} {IREF_BENCH}\nrref{suffix} iref_src{suffix} 0 1meg\n"
+    return (f"iref{suffix} 0 iref_src{suffix} {IREF_BENCH}\nrref{suffix} iref_src{suffix} 0 20meg\n"
             f"cref{suffix} iref_src{suffix} 0 1p\nvref{suffix} iref_src{suffix} iref{suffix} 0\n"
             f"vin{suffix} in_src{suffix} in{suffix} 0\nrsh{suffix} in_src{suffix} vcm{suffix} 100k\n"
             f"csh{suffix} in_src{suffix} vcm{suffix} 1p\n"

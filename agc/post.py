@@ -18,10 +18,11 @@ AMPLITUDE_HOLDS = (("mid", 14e-6, 3e-6), ("low", 18e-6, 2e-6), ("high", 22e-6, 2
 # enable bench: EN crosses half supply at this time
 ENABLE_AT = 1.01e-6
 ENABLE_STOP = 14e-6
-# step bench: 1 to 10 uA, then back
+# step bench: 1 to 10 uA, then back, each level held 26 us and read over its last 3 us
 STEP_AT = 8.01e-6
-STEP_BACK = 16.01e-6
-STEP_STOP = 28e-6
+STEP_BACK = 34.01e-6
+STEP_STOP = 60e-6
+STEP_FINAL = 3e-6
 # law bench: control points of the loop, in x = 2 Ic / Io
 LAW_POINTS = (0.0, 1.16, 2.40)
 # AC benches: allowed drift of the operating point from the settled transient
@@ -86,7 +87,7 @@ def step(folder):
     table = measure.read_table(folder / "step.txt", ["time", "iout", "vcm", "iin"])
     if table["time"][-1] < STEP_STOP - 1e-9:
         raise MeasureError("the step run ends early")
-    figures = measure.step_response(table["time"], table["iout"], PERIOD, STEP_AT, STEP_BACK, 2e-6)
+    figures = measure.step_response(table["time"], table["iout"], PERIOD, STEP_AT, STEP_BACK, STEP_FINAL)
     before = window(table, STEP_AT - 0.05e-6, 2e-6)
     return {
         "settle_us": 1e6 * figures["settle"],

@@ -31,13 +31,14 @@ def only(folder, pattern):
 
 
 def model_step(run):
-    """The step bench's timeline on the model: 1 uA, 10 uA from 8 to 16 us, then 1 uA again."""
+    """The step bench's timeline on the model: 1 uA, 10 uA from 8 to 34 us, then 1 uA again."""
     body = (model_sweeps.enable_line(0.21e-6) + model_bench.reference_and_load(0)
-            + "vamp0 amp0 0 pwl(0 1 8u 1 8.02u 10 16u 10 16.02u 1)\n"
+            + "vamp0 amp0 0 pwl(0 1 8u 1 8.02u 10 34u 10 34.02u 1)\n"
             + "bin0 in_src0 0 i = 1u * v(amp0) * sin(2 * pi * 2meg * time)\n"
             + "n0 vdd 0 en in0 vcm0 iref0 out0 agcmodel")
     table = model_sweeps.run_model(run, "compare_step", "tt", body, post.STEP_STOP, 1)
-    figures = measure.step_response(table["time"], table["iout0"], post.PERIOD, post.STEP_AT, post.STEP_BACK, 2e-6)
+    figures = measure.step_response(table["time"], table["iout0"], post.PERIOD, post.STEP_AT, post.STEP_BACK,
+                                   post.STEP_FINAL)
     return {"settle_us": 1e6 * figures["settle"], "overshoot_db": figures["overshoot_db"],
             "release_us": 1e6 * figures["release"]}
 

@@ -243,3 +243,43 @@ def test_operating_point_drift_needs_every_quantity():
         measure.operating_point_drift({"current": 1.0}, {}, {"current": (0.02, 0.0)})
     with pytest.raises(measure.MeasureError):
         measure.operating_point_drift({"current": float("nan")}, {"current": 1.0}, {"current": (0.02, 0.0)})
+
+
+def drifting_tone(rate_db_per_us, cycles=40):
+    time, value = tone(1.0, cycles=cycles)
+    return time, value * 10 ** (rate_db_per_us * 1e6 * (time - time[-1]) / 20)
+
+
+def test_settled_final_refuses_a_level_that_still_drifts():
+    # the halves of a 3 us window lie about 1.25 us apart
+    for rate in (0.1, -0.1):
+        time, value = drifting_tone(rate)
+        centres, amplitudes = measure.envelope(time, value, PERIOD, stride=PERIOD / 4)
+        inside = centres > time[-1] - 3e-6
+        with pytest.raises(MeasureError, match="drifts"):
+            measure.settled_final(centres, amplitudes, inside, 0.05)
+    for rate in (0.02, -0.02):
+        time, value = drifting_tone(rate)
+        centres, amplitudes = measure.envelope(time, value, PERIOD, stride=PERIOD / 4)
+        inside = centres > time[-1] - 3e-6
+        middle = np.mean(centres[inside])
+        assert measure.settled_final(centres, amplitudes, inside, 0.05) == pytest.approx(
+            10 ** (rate * 1e6 * (middle - time[-1]) / 20), rel=2e-3)
+
+
+def test_settled_final_of_a_still_level_and_of_a_short_window():
+    time, value = tone(2.0, cycles=40)
+    centres, amplitudes = measure.envelope(time, value, PERIOD, stride=PERIOD / 4)
+    assert measure.settled_final(centres, amplitudes, centres > time[-1] - 3e-6, 0.05) == pytest.approx(
+        2.0, rel=2e-3)
+    with pytest.raises(MeasureError):
+        measure.settled_final(centres, amplitudes, centres > time[-1] - 0.6e-6, 0.05)
+
+
+def test_step_response_refuses_a_release_that_still_drifts():
+    time, value = tone(1.0, cycles=60)
+    value = np.where((time >= 5e-6) & (time < 15e-6), 10 * value, value)
+    # the low level still falls by 0.1 dB a microsecond at the end
+    value = value * np.where(time >= 15e-6, 10 ** (-0.1e6 * (time - 15e-6) / 20), 1.0)
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.step_response(time, value, PERIOD, 5e-6, 15e-6, 3e-6)
