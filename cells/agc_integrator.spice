@@ -59,9 +59,10 @@ xreferencesource reference localline vddlocal VDD sg13_lv_pmos w=4u l=2u m=2 $ f
 xshift reference common VSS rppd w=0.5u l=100u $ 52 kOhm, the preset sits 8 to 19 mV past the top clamp
 
 * transconductor
-* The tail has no series switch, because PB at VDD turns it off in
+* The tail has no series switch, because PR at VDD turns it off in
 * power-down and a switch took 12 mV of its headroom at ff, 85 C, 1.08 V.
-xtail source PB VDD VDD sg13_lv_pmos w=8u l=2u m=2 $ two PB units, 2 IB
+* It copies IREF, not IB, so omega_i holds over corners as the detector's pole does.
+xtail source PR VDD VDD sg13_lv_pmos w=8u l=2u m=3 $ three PR units, 3 IREF
 xpairhold sum hold source source sg13_lv_pmos w=10u l=2u $ own n-well, gm/ID 11 at 0.5 uA/um (tt table), 2 x 28 uS
 xpairref mirror reference source source sg13_lv_pmos w=10u l=2u
 xload mirror mirror VSS VSS sg13_lv_nmos w=8u l=8u m=4 $ long and wide, saturated at node sum at ff, 85 C
