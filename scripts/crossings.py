@@ -99,7 +99,8 @@ def main():
              "core extracted from its layout, the other blocks as schematics. The tables are signoff's",
              "own and keep every row that was missed. A row with a temperature list runs at both ends",
              "of the range at the crossing's process and supply. The block benches ran at four",
-             "crossings, and the step at all of them.", ""]
+             "crossings, and the step at all of them. A crossing's name gives its process, its",
+             "temperature (cold -20 C, hot 85 C), its supply (low 1.08 V, high 1.32 V) and its passives.", ""]
 
     def section(title, rows, notes):
         lines.extend([title, "-" * len(title), "", "::", ""])
