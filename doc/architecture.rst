@@ -67,9 +67,11 @@ the unit's width (ng). A single wider finger is not a copy, because the kit's
 current per micrometre changes by 10 to 50% with finger width (narrow-width
 effects, and PSP is valid only up to 10 um a finger). A copy whose drain sits
 at another voltage than its diode is cascoded, because the drain sensitivity
-is 0.15 to 0.35 per volt even at long channels. The master
-current IB comes from a beta multiplier on an rppd resistor and follows process
-and temperature. IREF lines carry copies of the pin current and do not.
+is 0.15 to 0.35 per volt even at long channels. The master current IB comes
+from a beta multiplier on an rppd resistor and follows process and
+temperature. IREF lines carry copies of the pin current and do not, so the
+currents that set the loop's time (the detector's state and level-shift
+sources and the integrator's tail) are IREF copies.
 
 ====  =================================  =========================================
 Line  Unit device                        Current in the unit at tt
@@ -227,7 +229,8 @@ detector pole pd     5 Mrad/s (800 kHz), set by a bias current, linear within 10
 integrator ωi        0.47 Mrad/s, so dICTL/dt = ωi·(IREF - IAVG). The error is
                      scaled by 1/8 into 20.1 pF
 damping ζ            about 1.4 on transistors, where the core's law is 1.15
-                     times steeper than e^x. pd and ωi are both gm/C from IB
+                     times steeper than e^x. pd and ωi are both gm/C from
+                     copies of IREF, so the loop's time holds over corners
 ===================  ============================================================
 
 Budgets

@@ -27,8 +27,8 @@ Faults in the plan
        when cold, and by 1.2 dB at ζ = 1 even at typical.
      - serious
      - Io and IC0 are copies of IREF, and the detector pole and the
-       integrator both take gm/C from the master current, so the damping
-       holds over corners. The loop equations were stepped before the loop
+       integrator both take gm/C from copies of IREF, so the damping and the
+       loop's time hold over corners. The loop equations were stepped before the loop
        was closed on transistors. On transistors the core's law is 1.15 times
        steeper than e^x and the detector reads 5% high, which raised the loop
        gain, so the integrator capacitor was enlarged from 14.4 to 20.1 pF
@@ -319,6 +319,12 @@ layout unless a run says ``--schematic``.
      - crossings table on commit 1be0f72: loop gain 1.48 with 118 degrees
        at that crossing; CI on commit 89ade14: bandwidth 11.48 MHz at
        ff_hot, 85 C, THD 0.81% at tt.
+   * - T16
+     - The 1 to 10 uA step settled in 5.25 us at ss_cold, because the loop's
+       rates followed IB.
+     - minor
+     - The detector's filter sources and the integrator's tail copy IREF.
+     - step at every crossing, ``make crossings``; step row in CI.
    * - L1
      - The first drawn core gave 9.8 MHz at tt, 85 C.
      - serious

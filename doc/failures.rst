@@ -354,8 +354,41 @@ Operating points of the self-biased generator
    no operating point at all. The benches now set .nodeset values near the
    running bias lines.
 
+Step slow at ss, -20 C
+   The detector's pole and the integrator's transconductance came from the
+   master current IB, which falls to 0.67 of typical at ss, -20 C, 1.08 V,
+   while the level, Io and the clamps follow IREF. The 1 to 10 uA step took
+   5.25 us to settle there (limit 5 us, ``signoff sim signoff/agc.toml step
+   --corner ss_cold`` on commit 298de7c). The detector's state, level-shift
+   and compensating sources and the integrator's tail now copy IREF: 4.25 us
+   at ss_cold on the schematic blocks with the extracted core (the same
+   command on commit 8a31187).
+
+Detector's sources on PR raised THD
+   With the detector's filter sources on PR itself, THD at mid-span at tt
+   rose from 0.81 to 1.06% (``signoff sim signoff/agc.toml amplitude
+   --corner tt`` on commit 8a31187). On two working trees that were not
+   committed it was 0.80% with those sources back on PB and the integrator's
+   tail left on PR, and 1.21% the other way round, so
+   the sources' gates put the rectified signal onto PR, which also sets the
+   core's Io. They now mirror a local line of the detector's own, fed by an
+   NR unit under an NC cascode: 0.82% (the same command on commit 56b7177).
+
 Bench
 -----
+
+Step's final level read before it settled
+   The step bench took each final level 6 to 8 us after its step. At
+   ss_cold the output was still 0.35 dB above its settled level then, so
+   the bench gave 4.75 us where the settled level gives 5.25 us. Each level
+   is now held 26 us and read over its last 3 us, and the post refuses a
+   final whose halves differ by more than 0.05 dB.
+
+Reference lost in its shunt at ss_cold
+   The bench reference, 3.77 uA with 1 MΩ to ground, left 3.20 uA at the pin
+   at tt (0.57 V) but 3.07 uA at ss_cold (0.70 V). It is now 3.226 uA with
+   20 MΩ, which gives 3.20 and 3.19 uA (operating points of the step deck on
+   commit 2c533a8 and of the stability bench on commit 8a31187).
 
 Reference current lost in its shunt
    The bench's 1 MΩ Norton shunt from the IREF pin to ground takes about

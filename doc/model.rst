@@ -125,7 +125,7 @@ Results
 
 The figures below come from the model bench as ``make model-sweeps`` ran it
 (``signoff sim signoff/agc.toml model --corner CORNER``, one corner at a
-time) at commit 1be0f72, with the core extracted from its drawn layout and
+time) at commit 94abcb5, with the core extracted from its drawn layout and
 the other blocks as schematics. CPU is that of ngspice and OpenVAF inside
 the bench, which prints it.
 
@@ -133,26 +133,26 @@ the bench, which prints it.
 Corner   law_error_db    error on the fitted  settled_ua     THD (%)   CPU (s)
          (limit 0.5 dB)  steps (dB)           (4.21 to 5.94)
 =======  ==============  ===================  =============  ========  =========
-tt       0.064           0.072                4.89           0.96      73
-ss_cold  0.074           0.086                4.77           1.98      92
-ff_hot   0.044           0.082                5.02           1.02      91
+tt       0.038           0.047                4.90           0.97      89
+ss_cold  0.049           0.062                4.88           2.20      95
+ff_hot   0.078           0.058                4.89           1.22      78
 =======  ==============  ===================  =============  ========  =========
 
 At tt the model's loop was run beside the transistor benches (``signoff sim
 signoff/agc.toml amplitude --corner tt --at iin_pk=3.162e-6``, ``step`` and
 ``enable``, each run once with the extracted core), with the benches' own
-timelines and windows, at commit 1be0f72. The table is
+timelines and windows, at commit 94abcb5. The table is
 doc/model/compare_tt.csv, which ``make model-compare`` writes.
 
 ==========================================  ===========  ======
 Figure at tt                                Transistors  Model
 ==========================================  ===========  ======
-settled output at mid-span (dB re 5 uA)     -0.080       -0.187
-THD at mid-span (%)                         0.81         0.96
+settled output at mid-span (dB re 5 uA)     -0.074       -0.168
+THD at mid-span (%)                         0.82         0.97
 1 to 10 uA step, settling to 1 dB (us)      3.0          2.75
-1 to 10 uA step, overshoot (dB)             0.019        0.011
-10 to 1 uA release to 1 dB (us)             7.5          7.1
-enable to within 1 dB at mid-span (us)      4.5          4.0
+1 to 10 uA step, overshoot (dB)             0.0002       0.0000
+10 to 1 uA release to 1 dB (us)             8.0          7.4
+enable to within 1 dB at mid-span (us)      5.0          4.25
 ==========================================  ===========  ======
 
 The model's THD at mid-span is within a factor of 1.5 of the transistors',
