@@ -8,5 +8,7 @@
 iref 0 iref_src {iref_bench}
 rref iref_src 0 20meg
 * source capacitance, which also keeps a transient from zero state solvable at the pin
-cref iref_src 0 1p
+* With 1 pF against 20 Mohm the bandwidth bench's transient from zero state
+* stopped on a too small timestep at this node at ff, -20 C.
+cref iref_src 0 10p
 vref_probe iref_src iref 0

@@ -388,7 +388,12 @@ Reference lost in its shunt at ss_cold
    The bench reference, 3.77 uA with 1 MΩ to ground, left 3.20 uA at the pin
    at tt (0.57 V) but 3.07 uA at ss_cold (0.70 V). It is now 3.226 uA with
    20 MΩ, which gives 3.20 and 3.19 uA (operating points of the step deck on
-   commit 2c533a8 and of the stability bench on commit 8a31187).
+   commit 2c533a8 and of the stability bench on commit 8a31187). With the
+   old 1 pF across 20 MΩ the bandwidth bench's transient from zero state
+   stopped on a too small timestep at the source node at ff, -20 C (CI run
+   of commit 7608d97). The source now has 10 pF, and the bandwidth and law
+   benches run at every corner and temperature (``signoff sim
+   signoff/agc.toml bandwidth law`` on a working tree with that change).
 
 Reference current lost in its shunt
    The bench's 1 MΩ Norton shunt from the IREF pin to ground takes about
