@@ -40,7 +40,9 @@ How it works
 * The current buffer removes the core's DC with a servo, drives OUT and
   hands a 1:1 copy (IDET) to the detector.
 * The full-wave peak detector rectifies IDET in class AB and filters it in a
-  log-domain low-pass, whose pole (about 800 kHz) sets the loop's time.
+  log-domain low-pass, whose pole (about 800 kHz) sets the loop's time. The
+  pole and the integrator's rate are both copies of IREF, so the loop's time
+  holds over corners.
 * The current-mode integrator compares the detected mean (IAVG) with IREF
   and moves the control current ICTL between its clamps of 0.8·Io and
   2.4·Io. Because the core's gain is linear in dB, the loop's gain and its
@@ -84,13 +86,15 @@ gives the full-wave mean of a tone, 2/π of its peak, so the settled output is
   OUT peak = (π/2) · IREF / kdet
 
 where kdet is the detector's gain, 0.96 to 1.04 over the corners. 3.2 uA at
-the pin gives 5.0 uA peak at tt. The benches feed IREF from a 3.77 uA source
-with a 1 MΩ shunt to ground, of which 0.55 uA stays in the shunt at the pin's
-voltage of about 0.55 V.
+the pin gives 5.0 uA peak at tt. The benches feed IREF from a 3.226 uA source
+with a 20 MΩ shunt and 10 pF to ground, so that 3.20 uA reaches the pin at tt
+and ff_hot and 3.19 uA at ss_cold, where the pin sits near 0.70 V.
 
 Io, the quiescent current of the squaring devices, is 1.5·IREF, and the
 integrator's clamps are fractions of Io, so the gain law and its window
-scale with IREF. The bias lines' master current does not. The macro was
+scale with IREF. So do the detector's pole and the integrator's rate, and
+with them the loop's time. The master current of the other bias lines does
+not. The macro was
 simulated only with 3.2 uA at the pin. If you need another output level,
 scale IREF by the same ratio and expect the input range, the bandwidth and
 the loop's time to move with it; those have not been simulated here.
@@ -117,7 +121,7 @@ Electrical characteristics
 --------------------------
 
 Each figure below comes from ``signoff run signoff/agc.toml`` in ``.ci/run``
-on a fresh clone of commit 89ade14, at the three corners. "Extracted" means
+on a fresh clone of commit 70b6994, at the three corners. "Extracted" means
 the gain core's netlist extracted from its layout with the other blocks as
 schematics; "model" means the Verilog-A model fitted in the same run. Min and
 max are over the corners (and over -20 and 85 C for the core's rows); typ is
@@ -126,35 +130,35 @@ tt. Where one figure is given at one corner only, the limit names that corner.
 =============================================  ==========  =========  =======  ==========  =====  =========
 Parameter                                      Limit       Min        Typ      Max         Unit   Source
 =============================================  ==========  =========  =======  ==========  =====  =========
-Gain range within 1.0 dB of a line in dB       >= 24       32.8       32.8     35.5        dB     extracted
-Gain range within 0.5 dB (stretch)             >= 30       27.1       27.3     31.8        dB     extracted
--3 dB bandwidth at maximum gain                >= 10       11.5       11.5     16.2        MHz    extracted
-Law error with mismatch, 30 samples at tt      <= 1.0                          0.51        dB     extracted
-Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.47      -0.09    +0.35       dB     extracted
-Settled output at mid-span, tt                 ±0.1                   -0.087               dB     extracted
-Settled output, 10 mismatch samples at tt      ±1.4        -1.12               +0.97       dB     extracted
-THD at mid-span, tt (stretch)                  < 1                    0.81                 %      extracted
-Supply current while settled, 1.2 V, tt        <= 1.0      0.74       0.75     0.78        mA     extracted
-Enable to within 1 dB, mid-span                <= 10       2.75       4.5      7.75        us     extracted
-Settling after a 1 to 10 uA step               <= 5        2.0        3.0      4.75        us     extracted
-Overshoot after that step                      <= 1.0      0.02       0.02     0.19        dB     extracted
-Power-down current, ff, 85 C, 1.32 V           <= 1                            0.26        uA     extracted
-Start-up after a supply ramp                   <= 5        0          0.01     2.26        us     extracted
-Phase margin of the local loops                >= 45       61.1       68.7                 deg    extracted
+Gain range within 1.0 dB of a line in dB       >= 24       32.5       32.8     35.4        dB     extracted
+Gain range within 0.5 dB (stretch)             >= 30       26.0       27.3     31.8        dB     extracted
+-3 dB bandwidth at maximum gain                >= 10       11.6       11.7     16.1        MHz    extracted
+Law error with mismatch, 30 samples at tt      <= 1.0                          0.47        dB     extracted
+Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.38      -0.08    +0.10       dB     extracted
+Settled output at mid-span, tt                 ±0.1                   -0.081               dB     extracted
+Settled output, 10 mismatch samples at tt      ±1.4        -1.16               +0.88       dB     extracted
+THD at mid-span, tt (stretch)                  < 1                    0.82                 %      extracted
+Supply current while settled, 1.2 V, tt        <= 1.0      0.75       0.75     0.78        mA     extracted
+Enable to within 1 dB, mid-span                <= 10       4.75       5.0      6.75        us     extracted
+Settling after a 1 to 10 uA step               <= 5        3.0        3.0      4.25        us     extracted
+Overshoot after that step                      <= 1.0      0.0000     0.0002   0.013       dB     extracted
+Power-down current, ff, 85 C, 1.32 V           <= 1                            0.31        uA     extracted
+Start-up after a supply ramp                   <= 5        0          0.57     1.01        us     extracted
+Phase margin of the local loops                >= 45       66.0       68.7                 deg    extracted
 Gain of the loops that stay below 1            <= 0.7                 0.53     0.54               extracted
-VCM replica's loop gain at 1 kHz               >= 5        7.5        9.2      11.2               extracted
+VCM replica's loop gain at 1 kHz               >= 5        7.6        9.2      11.1               extracted
 Swing of VCM while settled                     <= 10       0.7                 5.6         mV     extracted
 Current into IN against the source's setting   ±0.2        -0.09               -0.03       dB     extracted
-IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 2.29                 uA     extracted
-Detector gain at 3x against 1x                 ±10         -4.7       -2.1     -0.7        %      schematic
-Integrator gm spread over the window           <= 10       7.3        8.7      8.7         %      schematic
-Integrator current sources' spare              >= 50       66         90       90          mV     schematic
-VTOP source's spare beyond saturation          >= 50       132        329      556         mV     extracted
-Model against transistors, gain law            <= 0.5      0.044      0.064    0.074       dB     model
-Model's own settled output at mid-span         4.21-5.94   4.77       4.89     5.02        uA     model
+IDET's DC with mismatch, 3 sigma, tt           <= 0.3                 2.49                 uA     extracted
+Detector gain at 3x against 1x                 ±10         -4.8       -2.1     -0.4        %      schematic
+Integrator gm spread over the window           <= 10       7.0        9.1      9.1         %      schematic
+Integrator current sources' spare              >= 50       62         91       91          mV     schematic
+VTOP source's spare beyond saturation          >= 50       126        327      565         mV     extracted
+Model against transistors, gain law            <= 0.5      0.038      0.038    0.079       dB     model
+Model's own settled output at mid-span         4.21-5.94   4.88       4.90     4.90        uA     model
 =============================================  ==========  =========  =======  ==========  =====  =========
 
-Missed rows, as the last run printed them: IDET's DC with mismatch (2.29 uA
+Missed rows, as the last run printed them: IDET's DC with mismatch (2.49 uA
 against 0.3 uA, 3 sigma), which stands in signoff/pending with its reason,
 and the 0.5 dB gain range, a stretch row, which gates nothing.
 
@@ -202,15 +206,15 @@ step between 1, 3.16 and 10 uA, and enable time against input.
 
 At tt the model's loop was compared with the transistor benches on the
 mid-span settled level, the 1 to 10 uA step and THD at mid-span (``make
-model-compare`` at commit 1be0f72, extracted core):
+model-compare`` at commit 94abcb5, extracted core):
 
 =========================================  ===========  ======
 Figure at tt                               Transistors  Model
 =========================================  ===========  ======
-Settled output at mid-span (dB re 5 uA)    -0.080       -0.187
-THD at mid-span (%)                        0.81         0.96
+Settled output at mid-span (dB re 5 uA)    -0.074       -0.168
+THD at mid-span (%)                        0.82         0.97
 1 to 10 uA step, settling to 1 dB (us)     3.0          2.75
-1 to 10 uA step, overshoot (dB)            0.019        0.011
+1 to 10 uA step, overshoot (dB)            0.0002       0.0000
 =========================================  ===========  ======
 
 The long sweeps in doc/model (``make model-sweeps``) were run at the same
@@ -247,7 +251,7 @@ Stack heights
    than the rail, and the stack under VTOP is one VGS and one saturation
    voltage of M2, with VTOP's source above it. Every stack was sized to keep
    50 mV beyond saturation at ss, -20 C and 1.08 V. In the CI run the VTOP
-   source keeps 132 mV there and the integrator's current sources 72 mV
+   source keeps 126 mV there and the integrator's current sources 62 mV
    (both limits 50 mV).
 
 Mirror topology
@@ -271,12 +275,13 @@ Open items
 These rows of the specification and of the project are not met, or not
 built, and stand in signoff/pending with their best figures:
 
-* IDET's DC with mismatch: 2.29 uA, 3 sigma at tt (aim 0.3 uA), after
+* IDET's DC with mismatch: 2.49 uA, 3 sigma at tt (aim 0.3 uA), after
   three recorded attempts. The settled amplitude with mismatch is still
   within ±1.4 dB.
 
-At the crossings of the ranges (doc/crossings.rst, commit 1be0f72, extracted
-core) every binding row is met.
+At the crossings of the ranges (doc/crossings.rst, commit 94abcb5, extracted
+core) every binding row is met, and the 1 to 10 uA step settles within
+4.5 us at all 24 crossings of process, temperature, supply and passives.
 
-The stretch row of a 30 dB range within 0.5 dB of a line is missed (27.1 dB
+The stretch row of a 30 dB range within 0.5 dB of a line is missed (26.0 dB
 at its worst, ff_hot, 85 C); a stretch row gates nothing.

@@ -41,7 +41,7 @@ last line is `SIGNOFF PASS` is signed off.
 ## Results
 
 The figures below come from `signoff run signoff/agc.toml` inside `.ci/run`
-in a fresh clone of commit 89ade14 with an empty HOME, at the corners of the
+in a fresh clone of commit 70b6994 with an empty HOME, at the corners of the
 locked limits (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -20 C, worst-case
 passives; ff_hot: ff, 1.32 V, 85 C, best-case passives). The core rows run at
 -20 and 85 C at each corner. In every run the gain core is the netlist
@@ -51,27 +51,27 @@ model rows come from the Verilog-A model fitted to those runs. The
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.8 dB (tt, 85 C) | met |
-| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.5 MHz (85 C) | 11.5 MHz (ff_hot, 85 C) | met |
-| Law error with mismatch, 30 samples | at most 1.0 dB | 0.51 dB | | met |
-| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.04 dB | -0.47 dB (ss_cold) | met |
-| Settled amplitude at mid-span, typical | ±0.1 dB | -0.087 dB | | met |
-| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -1.12 to +0.97 dB | | met |
-| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 2.29 uA (1 uA) | | missed |
-| Supply current at mid-span | at most 1.0 mA | 0.74 to 0.78 mA | | met |
-| Enable to within 1 dB | at most 10 us | 4.5 us | 7.75 us (ss_cold) | met |
-| Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.75 us (ss_cold) | met |
-| Overshoot after the step | at most 1.0 dB | 0.02 dB | 0.19 dB (ff_hot) | met |
-| Power-down current, IREF flowing | at most 1 uA | | 0.26 uA (ff_hot) | met |
-| Phase margin of the local loops | at least 45 deg | 68.7 deg | 61.1 deg (ff_hot) | met |
-| VCM replica's loop gain | at least 5 | 9.2 | 7.5 (ff_hot) | met |
-| Start-up after a supply ramp | at most 5 us | 0.01 us | 2.26 us (ss_cold) | met |
-| Model against transistors, gain law | at most 0.5 dB | 0.064 dB | 0.074 dB (ss_cold) | met |
-| THD at mid-span (stretch) | below 1% | 0.81% | | met |
-| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 27.1 dB (ff_hot, 85 C) | missed |
+| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.5 dB (ff_hot, 85 C) | met |
+| -3 dB bandwidth at maximum gain | at least 10 MHz | 11.7 MHz (85 C) | 11.6 MHz (ss_cold, 85 C) | met |
+| Law error with mismatch, 30 samples | at most 1.0 dB | 0.47 dB | | met |
+| Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.03 dB | -0.38 dB (ff_hot) | met |
+| Settled amplitude at mid-span, typical | ±0.1 dB | -0.081 dB | | met |
+| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -1.16 to +0.88 dB | | met |
+| IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 2.49 uA (1 uA) | | missed |
+| Supply current at mid-span | at most 1.0 mA | 0.75 to 0.78 mA | | met |
+| Enable to within 1 dB | at most 10 us | 5.0 us | 6.75 us (ss_cold) | met |
+| Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.25 us (ss_cold) | met |
+| Overshoot after the step | at most 1.0 dB | 0.0002 dB | 0.013 dB (ff_hot) | met |
+| Power-down current, IREF flowing | at most 1 uA | | 0.31 uA (ff_hot) | met |
+| Phase margin of the local loops | at least 45 deg | 68.7 deg | 66.0 deg (ff_hot) | met |
+| VCM replica's loop gain | at least 5 | 9.2 | 7.6 (ff_hot) | met |
+| Start-up after a supply ramp | at most 5 us | 0.57 us | 1.01 us (ss_cold) | met |
+| Model against transistors, gain law | at most 0.5 dB | 0.038 dB | 0.079 dB (ff_hot) | met |
+| THD at mid-span (stretch) | below 1% | 0.82% | | met |
+| Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 26.0 dB (ff_hot, 85 C) | missed |
 
-`.ci/run` on commit 89ade14, in a fresh clone with an empty HOME, passed
-(exit 0) in 1,010 s (17 minutes) on 8 cores, within the aim of 30 minutes.
+`.ci/run` on commit 70b6994, in a fresh clone with an empty HOME, passed
+(exit 0) in 1,273 s (21 minutes) on 8 cores, within the aim of 30 minutes.
 Its verdicts: `SIGNOFF OPEN agc` (the one missed binding row above stands in
 signoff/pending) and `SIGNOFF PASS core`. The AC benches start their
 operating points from converged node voltages (`make nodesets`), which cut
@@ -90,14 +90,17 @@ line of the wrong polarity (the start-up row), and a detector level-shift
 sink drawn 6 um wide against its 4 um diode (the model's settled level, at
 every corner).
 
-The crossings of the specification's ranges (ss and ff at 1.08 V and both
-ends of the temperature range, worst- and best-case passives) are in
-[doc/crossings.rst](doc/crossings.rst), run on commit 1be0f72. Every binding
-row is met there; the stretch rows and the typical mid-span level, a row set
-at tt alone, are printed as missed. The input follower's loop at ff, 85 C,
-1.08 V with worst-case passives has a gain of 1.48 at 1 kHz and 118 degrees
-of margin, and the whole loop settles at -0.44 dB at ss, -20 C, 1.08 V with
-best-case passives.
+The crossings of the specification's ranges are in
+[doc/crossings.rst](doc/crossings.rst), run on commit 94abcb5. Each block's
+shortest bench and the whole loop at mid-span ran at ss and ff at 1.08 V and
+both ends of the temperature range, with worst- and best-case passives. Every
+binding row is met there; the stretch rows and the typical mid-span level, a
+row set at tt alone, are printed as missed. The input follower's loop at ff,
+85 C, 1.08 V with worst-case passives has a gain of 1.75 at 1 kHz and 111
+degrees of margin. The 1 to 10 uA step ran at all 24 crossings of tt, ss
+and ff, -20 and 85 C, 1.08 and 1.32 V and both passive corners, and settles
+within 4.5 us at each (slowest at ss and tt, 85 C, 1.08 V with worst-case
+passives) with at most 0.06 dB of overshoot.
 
 ## Using it
 
@@ -127,8 +130,9 @@ Other targets: `make plots` remakes the datasheet's plots in doc/ from a run of 
 draws the core into build/gds/agc_core.gds, `make layout-png` remakes
 doc/core_layout.png, `make kitrules` measures LU.b and the wide-line spacing
 on the drawn core, `make shares` runs the law with mismatch on one device
-group at a time, and `make crossings` runs the block benches at the crossings
-of the specification's ranges and writes doc/crossings.rst. `make
+group at a time, and `make crossings` runs the block benches at four
+crossings of the specification's ranges and the input step at all 24, and
+writes doc/crossings.rst. `make
 model-sweeps` fits the Verilog-A model at each corner and writes its long
 sweeps (settled output, steps and enable time against input) into doc/model,
 and `make model-compare` runs the model's loop beside the transistor
@@ -144,7 +148,7 @@ change to a block, since a stale guess only makes those points slower.
 |---|---|
 | cells/ | one SPICE subcircuit a block, agc_top.spice wires them. agc_core.spice is typed out by agc_core_netlist.py |
 | layout/ | the gain core's drawing (gdstk, the kit's PCells through KLayout) and the kit-rule measurement |
-| benches/ | ngspice testbenches, named as in signoff/agc.toml, the crossings configuration, and the model's block benches (benches/model) |
+| benches/ | ngspice testbenches, named as in signoff/agc.toml, the crossings configuration (written by scripts/crossings.py), and the model's block benches (benches/model) |
 | agc/ | measurements (agc.measure), bench figures (agc.post), the loop equations (agc.loop), the model's fit (agc.model_fit) and bench (agc.model_bench), and the AC benches' starting guess (agc.nodesets) |
 | model/ | the Verilog-A model of the macro |
 | scripts/ | gm/ID tables (gmid.py, `make gmid`), plots, mismatch shares, crossings, the model's sweeps and comparison, and the AC benches' starting guess (nodesets.py) |
