@@ -36,7 +36,9 @@ IN      input      signal current from the mixer, 1 to 10 uA peak, into a
 VCM     output     quiescent voltage of IN for the mixer's output common mode.
                    It carries no signal current and drives at most 1 uA
 IREF    input      reference current into the pin. 3.18 uA sets a 5 uA peak
-                   output. IREF may keep flowing while EN is low
+                   output. IREF may keep flowing while EN is low. While EN
+                   is low the pin still sinks the reference to VSS. The
+                   power-down current counts VDD alone
 OUT     output     output current into the channel filter, whose input holds
                    OUT between 0.4 V and VDD - 0.4 V
 ======  =========  ==============================================================

@@ -72,7 +72,9 @@ IN      input      signal current from the mixer, 1 to 10 uA peak, into a
 VCM     output     quiescent voltage of IN, for your mixer's output common
                    mode. It carries no signal current and drives at most 1 uA
 IREF    input      reference current into the pin. 3.2 uA at the pin sets a
-                   5 uA peak output. IREF may keep flowing while EN is low
+                   5 uA peak output. IREF may keep flowing while EN is low.
+                   While EN is low the pin still sinks the reference to VSS.
+                   The power-down current counts VDD alone
 OUT     output     output current into your channel filter, whose input must
                    hold OUT between 0.4 V and VDD - 0.4 V
 ======  =========  ==============================================================
@@ -130,10 +132,10 @@ tt. Where one figure is given at one corner only, the limit names that corner.
 =============================================  ==========  =========  =======  ==========  =====  =========
 Parameter                                      Limit       Min        Typ      Max         Unit   Source
 =============================================  ==========  =========  =======  ==========  =====  =========
-Gain range within 1.0 dB of a line in dB       >= 24       32.5       32.8     35.4        dB     extracted
-Gain range within 0.5 dB (stretch)             >= 30       26.0       27.3     31.8        dB     extracted
+Gain range within 1.0 dB of a line in dB (a)   >= 24       32.5       32.8     35.4        dB     extracted
+Gain range within 0.5 dB (stretch) (a)         >= 30       26.0       27.3     31.8        dB     extracted
 -3 dB bandwidth at maximum gain                >= 10       11.6       11.7     16.1        MHz    extracted
-Law error with mismatch, 30 samples at tt      <= 1.0                          0.47        dB     extracted
+Law error with mismatch, 30 samples at tt (b)  <= 1.0                          0.47        dB     extracted
 Settled output re 5 uA, 1 to 10 uA in          ±1.4        -0.38      -0.08    +0.10       dB     extracted
 Settled output at mid-span, tt                 ±0.1                   -0.081               dB     extracted
 Settled output, 10 mismatch samples at tt      ±1.4        -1.16               +0.88       dB     extracted
@@ -142,8 +144,8 @@ Supply current while settled, 1.2 V, tt        <= 1.0      0.75       0.75     0
 Enable to within 1 dB, mid-span                <= 10       4.75       5.0      6.75        us     extracted
 Settling after a 1 to 10 uA step               <= 5        3.0        3.0      4.25        us     extracted
 Overshoot after that step                      <= 1.0      0.0000     0.0002   0.013       dB     extracted
-Power-down current, ff, 85 C, 1.32 V           <= 1                            0.31        uA     extracted
-Start-up after a supply ramp                   <= 5        0          0.57     1.01        us     extracted
+Power-down current into VDD, ff, 85 C, 1.32 V  <= 1                            0.31        uA     extracted
+Start-up after a supply ramp (c)               <= 5        0          0.57     1.01        us     extracted
 Phase margin of the local loops                >= 45       66.0       68.7                 deg    extracted
 Gain of the loops that stay below 1            <= 0.7                 0.53     0.54               extracted
 VCM replica's loop gain at 1 kHz               >= 5        7.6        9.2      11.1               extracted
@@ -157,6 +159,17 @@ VTOP source's spare beyond saturation          >= 50       126        327      5
 Model against transistors, gain law            <= 0.5      0.038      0.038    0.079       dB     model
 Model's own settled output at mid-span         4.21-5.94   4.88       4.90     4.90        uA     model
 =============================================  ==========  =========  =======  ==========  =====  =========
+
+(a) The core's range over a forced control sweep of ICTL from 0.2 to
+2.8·Io. The loop reaches only the gains between the integrator's clamps.
+
+(b) At x = 0, 1.16 and 2.4, against each sample's least-squares line over
+x = -0.4 to 2.8. The error is larger at the ends of the window, which this
+figure does not include.
+
+(c) From the ramp's end to the master current's first rise through half its
+final value, and 0 where it is already past that. It is not the time for
+the bias lines to settle, which is longer.
 
 Missed rows, as the last run printed them: IDET's DC with mismatch (2.49 uA
 against 0.3 uA, 3 sigma), which stands in signoff/pending with its reason,
@@ -276,8 +289,9 @@ These rows of the specification and of the project are not met, or not
 built, and stand in signoff/pending with their best figures:
 
 * IDET's DC with mismatch: 2.49 uA, 3 sigma at tt (aim 0.3 uA), after
-  three recorded attempts. The settled amplitude with mismatch is still
-  within ±1.4 dB.
+  three recorded attempts. At tt the settled amplitude with mismatch stays
+  within ±1.4 dB. At ss_cold a 1 uA input with mismatch can settle more
+  than 1.4 dB low.
 
 At the crossings of the ranges (doc/crossings.rst, commit 94abcb5, extracted
 core) every binding row is met, and the 1 to 10 uA step settles within

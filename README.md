@@ -51,21 +51,21 @@ model rows come from the Verilog-A model fitted to those runs. The
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain range within 1.0 dB of a line | at least 24 dB | 32.8 dB (85 C) | 32.5 dB (ff_hot, 85 C) | met |
+| Gain range within 1.0 dB of a line, the core's range over a forced control sweep of 0.2 to 2.8·Io (the loop reaches only the gains between the integrator's clamps) | at least 24 dB | 32.8 dB (85 C) | 32.5 dB (ff_hot, 85 C) | met |
 | -3 dB bandwidth at maximum gain | at least 10 MHz | 11.7 MHz (85 C) | 11.6 MHz (ss_cold, 85 C) | met |
-| Law error with mismatch, 30 samples | at most 1.0 dB | 0.47 dB | | met |
+| Law error with mismatch, 30 samples, at x = 0, 1.16 and 2.4, against each sample's least-squares line over x = -0.4 to 2.8 | at most 1.0 dB | 0.47 dB | | met |
 | Settled amplitude, 1 to 10 uA | ±1.4 dB | -0.16 to -0.03 dB | -0.38 dB (ff_hot) | met |
 | Settled amplitude at mid-span, typical | ±0.1 dB | -0.081 dB | | met |
-| Settled amplitude, 10 mismatch samples at 1 and 10 uA | ±1.4 dB | -1.16 to +0.88 dB | | met |
+| Settled amplitude, 10 mismatch samples at 1 and 10 uA, tt | ±1.4 dB | -1.16 to +0.88 dB | | met |
 | IDET's DC with mismatch, 3 sigma | at most 0.3 uA | 2.49 uA (1 uA) | | missed |
 | Supply current at mid-span | at most 1.0 mA | 0.75 to 0.78 mA | | met |
 | Enable to within 1 dB | at most 10 us | 5.0 us | 6.75 us (ss_cold) | met |
 | Settling after a 1 to 10 uA step | at most 5 us | 3.0 us | 4.25 us (ss_cold) | met |
 | Overshoot after the step | at most 1.0 dB | 0.0002 dB | 0.013 dB (ff_hot) | met |
-| Power-down current, IREF flowing | at most 1 uA | | 0.31 uA (ff_hot) | met |
+| Power-down current into VDD, IREF flowing | at most 1 uA | | 0.31 uA (ff_hot) | met |
 | Phase margin of the local loops | at least 45 deg | 68.7 deg | 66.0 deg (ff_hot) | met |
 | VCM replica's loop gain | at least 5 | 9.2 | 7.6 (ff_hot) | met |
-| Start-up after a supply ramp | at most 5 us | 0.57 us | 1.01 us (ss_cold) | met |
+| Start-up after a supply ramp, from the ramp's end to the master current's first rise through half its final value (0 when already past), not the bias lines' settling, which takes longer | at most 5 us | 0.57 us | 1.01 us (ss_cold) | met |
 | Model against transistors, gain law | at most 0.5 dB | 0.038 dB | 0.079 dB (ff_hot) | met |
 | THD at mid-span (stretch) | below 1% | 0.82% | | met |
 | Gain range within 0.5 dB (stretch) | at least 30 dB | 31.8 dB (-20 C) | 26.0 dB (ff_hot, 85 C) | missed |
