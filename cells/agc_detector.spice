@@ -44,7 +44,7 @@ xpcassink pcas NB VSS VSS sg13_lv_nmos w=0.4u l=2u
 * The pole sets the loop's time, so I0 copies IREF, not IB, which falls to 0.67
 * of typical at ss, -20 C. The line is the detector's own: on PR itself the
 * rectified signal that the sources' gates pick up reached the core's Io and
-* raised THD at tt from 0.81 to 1.21%.
+* raised THD at tt from 0.81 to over 1%.
 xlocalsink localfoot NR VSS VSS sg13_lv_nmos w=2u l=2u $ NR unit, IREF
 xlocalcascode localline NC localfoot VSS sg13_lv_nmos w=2u l=2u $ holds the copy's drain near the NR diode's
 xlocaldiode localline localline vddi VDD sg13_lv_pmos w=8u l=2u $ PR unit
@@ -56,7 +56,7 @@ xlocaldiode localline localline vddi VDD sg13_lv_pmos w=8u l=2u $ PR unit
 * lose 10% per 0.1 V of VSD to DIBL.
 xlogin login login vddi VDD sg13_lv_pmos w=120u l=0.5u ng=30 $ weak inversion to 15 uA, 60 um2 for 1% sigma
 xlogcomp login localline vddi VDD sg13_lv_pmos w=6.9u l=10u $ returns the level-shift current, so login carries |IDET| alone
-xlevel shift shift login login sg13_lv_pmos w=40u l=1u ng=8 $ own n-well, weak inversion at I0 = 0.57 uA
+xlevel shift shift login login sg13_lv_pmos w=40u l=1u ng=8 $ own n-well, weak inversion at I0 = 0.56 uA
 xfollow followlow shift state state sg13_lv_pmos w=40u l=1u ng=8 $ twin of level
 * follower drain, held near shift by an NMOS follower from the input node
 * Its VGS tracks the level device's VSG within 0.13 V over corners, so the pair
@@ -68,7 +68,7 @@ xfollow followlow shift state state sg13_lv_pmos w=40u l=1u ng=8 $ twin of level
 xfollowdrive vddi login followlow VSS sg13_lv_nmos w=8u l=2u $ gm/ID about 18 at 4.4 uA, VGS 0.33 V at tt with its body effect
 xfollowsink followlow NB followoff VSS sg13_lv_nmos w=2u l=2u $ NB unit
 xfollowoff followoff ENI VSS VSS sg13_lv_nmos w=2u l=0.13u $ off device of the state node's path
-xstatesrc state localline vddi VDD sg13_lv_pmos w=6.9u l=10u $ I0 = 0.55 uA at IREF = 3.2 uA, 69 um2 for 0.4% sigma
+xstatesrc state localline vddi VDD sg13_lv_pmos w=6.9u l=10u $ I0 = 0.56 uA at IREF = 3.2 uA, 69 um2 for 0.4% sigma
 xstatecap state VDD cap_cmim w=40u l=40u $ 2.4 pF and the log devices' gates: 5.7 Mrad/s at tt
 * Empty the filter in power-down. Left charged, the state node wakes near ground,
 * IAVG starts at its maximum and I0 alone takes about 3 us to recharge it. The
