@@ -274,7 +274,7 @@ def model_deck(title, vdd, temp, body, control):
 def reference_and_load(suffix):
     """The macro benches' reference, Norton input shunt and channel filter input, one set a copy."""
     return (f"iref{suffix} 0 iref_src{suffix} {IREF_BENCH}\nrref{suffix} iref_src{suffix} 0 20meg\n"
-            f"cref{suffix} iref_src{suffix} 0 1p\nvref{suffix} iref_src{suffix} iref{suffix} 0\n"
+            f"cref{suffix} iref_src{suffix} 0 10p\nvref{suffix} iref_src{suffix} iref{suffix} 0\n"
             f"vin{suffix} in_src{suffix} in{suffix} 0\nrsh{suffix} in_src{suffix} vcm{suffix} 100k\n"
             f"csh{suffix} in_src{suffix} vcm{suffix} 1p\n"
             f"rload{suffix} out{suffix} hold{suffix} 1k\ncload{suffix} out{suffix} 0 2p\n"
