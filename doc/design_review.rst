@@ -28,8 +28,8 @@ Faults in the plan
      - serious
      - Io and IC0 are copies of IREF, and the detector pole and the
        integrator both take gm/C from copies of IREF, so the damping and the
-       loop's time hold over corners. The loop equations were stepped before the loop
-       was closed on transistors. On transistors the core's law is 1.15 times
+       loop's time hold over corners. The loop equations were stepped before
+       the loop was closed on transistors. On transistors the core's law is 1.15 times
        steeper than e^x and the detector reads 5% high, which raised the loop
        gain, so the integrator capacitor was enlarged from 14.4 to 20.1 pF
        (ζ about 1.4).

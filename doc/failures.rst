@@ -369,9 +369,8 @@ Detector's sources on PR raised THD
    rose from 0.81 to 1.06% (``signoff sim signoff/agc.toml amplitude
    --corner tt`` on commit 8a31187). On two working trees that were not
    committed it was 0.80% with those sources back on PB and the integrator's
-   tail left on PR, and 1.21% the other way round, so
-   the sources' gates put the rectified signal onto PR, which also sets the
-   core's Io. They now mirror a local line of the detector's own, fed by an
+   tail left on PR, and 1.21% the other way round, so the sources' gates put
+   the rectified signal onto PR, which also sets the core's Io. They now mirror a local line of the detector's own, fed by an
    NR unit under an NC cascode: 0.82% (the same command on commit 56b7177).
 
 Bench
@@ -379,10 +378,12 @@ Bench
 
 Step's final level read before it settled
    The step bench took each final level 6 to 8 us after its step. At
-   ss_cold the output was still 0.35 dB above its settled level then, so
-   the bench gave 4.75 us where the settled level gives 5.25 us. Each level
-   is now held 26 us and read over its last 3 us, and the post refuses a
-   final whose halves differ by more than 0.05 dB.
+   ss_cold the output was then still 0.43 dB above its level 23 to 26 us
+   after the step. The old bench gave 4.75 us there on commit 2c533a8, and
+   the new one, which also has the reference of the next entry, 5.25 us on
+   commit 298de7c (``signoff sim signoff/agc.toml step --corner ss_cold``).
+   Each level is now held 26 us and read over its last 3 us, and the post
+   refuses a final whose halves differ by more than 0.05 dB.
 
 Reference lost in its shunt at ss_cold
    The bench reference, 3.77 uA with 1 MΩ to ground, left 3.20 uA at the pin
