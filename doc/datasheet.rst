@@ -41,8 +41,8 @@ How it works
   hands a 1:1 copy (IDET) to the detector.
 * The full-wave peak detector rectifies IDET in class AB and filters it in a
   log-domain low-pass, whose pole (about 800 kHz) sets the loop's time. The
-  pole and the integrator's rate are both copies of IREF, so the loop's time
-  holds over corners.
+  pole and the integrator's rate are both set by copies of IREF, so the
+  loop's time holds over corners.
 * The current-mode integrator compares the detected mean (IAVG) with IREF
   and moves the control current ICTL between its clamps of 0.8·Io and
   2.4·Io. Because the core's gain is linear in dB, the loop's gain and its
@@ -90,7 +90,9 @@ gives the full-wave mean of a tone, 2/π of its peak, so the settled output is
 where kdet is the detector's gain, 0.96 to 1.04 over the corners. 3.2 uA at
 the pin gives 5.0 uA peak at tt. The benches feed IREF from a 3.226 uA source
 with a 20 MΩ shunt and 10 pF to ground, so that 3.20 uA reaches the pin at tt
-and ff_hot and 3.19 uA at ss_cold, where the pin sits near 0.70 V.
+and ff_hot and 3.19 uA at ss_cold, where the pin sits near 0.70 V (the IREF
+line's copy in the stability bench of the CI run named below, and a
+transient of the step deck on commit 2c533a8 for the pin's voltage).
 
 Io, the quiescent current of the squaring devices, is 1.5·IREF, and the
 integrator's clamps are fractions of Io, so the gain law and its window
